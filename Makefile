@@ -1,0 +1,60 @@
+# KOBRA build and runs
+
+SHELL := /bin/bash
+export PDK ?= ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+TOP_LINE := xdut rfin rfout vcc vddl 0 iref clk rst_n test_en sdo done kobra_top
+LEVELS := $(wildcard spice/*.spice)
+
+.PHONY: all netlists build
+all: build
+build: netlists rtl build/bench/lv_top.inc build/bench/hbt_top.inc
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 even when it writes nothing, so the netlist is checked for its subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# device lists for lv_vmax_v and vce_max_v, from the netlists
+build/bench/%_top.inc: bench/devnodes.tcl $(NETLISTS) $(LEVELS)
+	@mkdir -p build/bench
+	tclsh bench/devnodes.tcl $* "$(TOP_LINE)" $(NETLISTS) $(LEVELS) $(STDCELLS) > $@.tmp
+	mv $@.tmp $@
+
+-include mk/*.mk
+
+# RUNS
+CONFIG := signoff/kobra.toml
+SIM := signoff sim $(CONFIG)
+CORNERS := typ,slow_hot,fast_cold,slow_cold
+TONE ?= 5G
+LEVEL ?= -35
+
+.PHONY: typ corners mc selftest signoff test
+typ: build
+	$(SIM) sp selftest --corner typ
+
+corners: build
+	$(SIM) sp selftest --corner $(CORNERS)
+
+mc: build
+	$(SIM) detector comparator --corner typ --samples 20
+
+# the arguments are checked before anything is built or run
+selftest:
+	@args=$$(tclsh bench/tone_args.tcl '$(TONE)' '$(LEVEL)') && \
+	$(MAKE) --no-print-directory build && \
+	$(SIM) selftest --corner typ $$args
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: build
+	tclsh tests/all.tcl

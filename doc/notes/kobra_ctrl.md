@@ -1,0 +1,51 @@
+# Self-test controller
+
+kobra_ctrl is one clocked state machine (idle, settle, trial, shift, hold) with a cycle counter, a trial bit index and a 5-bit code register that holds the kept bits and the bit on trial. Every output is a flip-flop loaded from the decoded next state, so each line changes on the clock edge that starts its cycle and no output comes from a gate. Reset is asynchronous and active low, and puts every output at its idle level.
+
+## Ports
+
+| Port | Direction | Reset level | Function |
+|---|---|---|---|
+| clk | input | | 200 MHz test clock |
+| rst_n | input | | asynchronous reset, active low |
+| test_en | input | | starts the sequence while high, returns to idle when low |
+| cmp | input | | latch output q, sampled on the edge that ends a strobe cycle |
+| dac[31:0] | output | 0 | one-hot trial code, dac[n] selects code n |
+| mute | output | 0 | taps muted |
+| az_det | output | 1 | detector capacitors reset |
+| az_cmp | output | 1 | comparator offset storage reset |
+| strobe | output | 0 | latch clock |
+| sdo | output | 0 | gain code, MSB first |
+| done | output | 0 | high from the MSB until test_en falls |
+
+The SPICE view `spice/kobra_ctrl.spice` has the ports clk rst_n test_en cmp d0 to d31 mute az_det az_cmp strobe sdo done vddl gnd, in that order.
+
+## Timing
+
+We count steps from the first rising edge that samples test_en high (step 0). The settle takes steps 0 to 31, and trial t (0 for the MSB) takes steps 32 + 12t to 43 + 12t in the order of the sequence table. cmp is sampled on the edge that ends the strobe cycle, which is also the edge that starts the next trial or the shift. The MSB and done appear in step 92 and the LSB in step 96, so the sequence takes 97 cycles.
+
+- test_en goes straight into the state machine with no synchroniser, so the tester must change it away from the rising clock edge.
+- Dropping test_en at any step returns every output to its idle level on the next edge.
+- A receiver samples sdo on the five rising edges after done rises, because each bit is put out just after the edge that starts its cycle.
+
+## SPICE view
+
+The RTL runs in ngspice through d_cosim and Icarus. `make rtl` builds `build/rtl/kobra_ctrl_cosim.vvp`, and the model line names it as `$ROOT/build/rtl/kobra_ctrl_cosim.vvp`. signoff replaces $ROOT in the deck and in every file that the deck includes. ngspice lowers the case of a path in sim_args, so signoff links the file into the run folder and passes the link.
+
+- The inputs pass through adc_bridge with a 0.6 V threshold and 10 ps of delay. They present no load, so a bench that needs the latch loaded must add that load itself.
+- The d_cosim delay of 100 ps stands for the clock-to-output time of the flip-flops.
+- Every output leaves through dac_bridge (0 to 1.2 V, 50 ps edges) and one sg13g2_inv_1 at transistor level on vddl. The wrapper inverts each output, so the pins carry the true levels.
+- A deck that instantiates a kit cell gets its netlist from signoff in cells.spice, so no configuration names the standard-cell file. `[spice] include` of that file also works, but ngspice then warns that sg13g2_inv_1 is defined twice, and every deck of the project would load the whole library.
+
+## Results
+
+| Run | Figure | Value |
+|---|---|---|
+| logic bench, Icarus | failures | 0 |
+| logic bench, Icarus | reset_unknowns | 0 |
+| ctrl bench, typ, schematic | code (cmp high for codes of 21 or less) | 21 |
+| ctrl bench, slow_hot, schematic | code | 21 |
+| ctrl bench, fast_cold, schematic | code | 21 |
+| ctrl bench, slow_cold, schematic | code | 21 |
+
+The ctrl bench takes 75 to 90 s of CPU at each corner. At transistor level sdo and done follow the clock edge by 0.18 ns at typ.
