@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] rundeck.tcl]
 
 # SEARCH SETTINGS
-set volts_per_db 3.5e-3         ;# preamp input sensitivity at balance
+set volts_per_db 2.5e-3         ;# detector chain at the preamp input, typ (detector bench)
 set search_range 10.5e-3        ;# 3 dB either side of balance
 set search_steps 7              ;# 0.16 mV final interval, 9 runs in all
 

@@ -1,5 +1,5 @@
 KOBRA detector chain: taps, both detectors, DAC and replica into the preamp, one bit trial
-.param gain_db=11 code=14
+.param gain_db=11
 .param level=-35 tone=5e9
 .param vinc={sqrt(2*50*1e-3*pow(10, level/10))}
 .param t0=20n
@@ -46,7 +46,8 @@ xtap rfin rfout mute tapi tapo 0 kobra_tap
 xdeti tapi vcc vddl 0 vbdet ibgs_i vrefl az_det ap an kobra_det
 xdeto tapo vcc vddl 0 vbdet ibgs_o vrefl az_det bp bn kobra_det
 
-* DAC: the previous code until t0, then the code under test
+* DAC: code 15 until t0, then code 14, the code under test (the first argument
+* of bench/detector.tcl)
 vprev prevs 0 pwl(0 {vddl} {t0} {vddl} {t0+100p} 0)
 vnext nexts 0 pwl(0 0 {t0} 0 {t0+100p} {vddl})
 rprev prevs dprev 200

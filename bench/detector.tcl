@@ -71,7 +71,8 @@ proc detector::figures {path code windows} {
     set signal [expr {[mean_in $data sqa $windows on] - [mean_in $data sqa $windows az]}]
 
     return [list \
-        ratio_error_db [expr {$readDb - $gainDb}] \
+        ratio_error_db [expr {abs($readDb - $gainDb)}] \
+        ratio_error_signed_db [expr {$readDb - $gainDb}] \
         gain_true_db $gainDb \
         pa_diff_mv [expr {1e3 * $paDiff}] \
         pb_diff_mv [expr {1e3 * $pbDiff}] \

@@ -12,15 +12,19 @@ proc figure {path code windows name} {
 }
 
 test detector-1 {ratio error of a known trial} {
-    format %.4f [figure [file join $cases det_trial.txt] 14 $windows ratio_error_db]
+    format %.4f [figure [file join $cases det_trial.txt] 14 $windows ratio_error_signed_db]
 } 0.2131
 
 test detector-2 {the same trial with the paths exchanged} {
-    format %.4f [figure [file join $cases det_swapped.txt] 14 $windows ratio_error_db]
+    format %.4f [figure [file join $cases det_swapped.txt] 14 $windows ratio_error_signed_db]
 } -0.1731
 
+test detector-2a {the row takes the size of the error} {
+    format %.4f [figure [file join $cases det_swapped.txt] 14 $windows ratio_error_db]
+} 0.1731
+
 test detector-3 {the code moves the reading by half a dB a step} {
-    format %.4f [figure [file join $cases det_trial.txt] 16 $windows ratio_error_db]
+    format %.4f [figure [file join $cases det_trial.txt] 16 $windows ratio_error_signed_db]
 } 1.2131
 
 test detector-4 {applied gain from the port tones} {

@@ -14,7 +14,8 @@ set headShare 0.05
 set minWidth 0.5         ;# um
 
 # SWITCH
-set switchW 1u
+set switchW 6u
+set switchFingers 2
 set switchL 0.13u
 
 proc ratio {n} {
@@ -70,8 +71,8 @@ proc resistor {name x y plus minus ohms} {
 }
 
 proc passGate {name x y drain gate source} {
-    global switchW switchL
-    emit "C {sg13g2_pr/sg13_lv_nmos.sym} $x $y 0 0 {name=$name l=$switchL w=$switchW ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}"
+    global switchW switchL switchFingers
+    emit "C {sg13g2_pr/sg13_lv_nmos.sym} $x $y 0 0 {name=$name l=$switchL w=$switchW ng=$switchFingers m=1 model=sg13_lv_nmos spiceprefix=X}"
     label [expr {$x + 20}] [expr {$y - 30}] $drain
     label [expr {$x - 20}] $y $gate
     label [expr {$x + 20}] [expr {$y + 30}] $source
@@ -128,7 +129,7 @@ emit [format "T {DAC: %.0f kohm string across bp/bn, code n switches 10^(-%.2f n
     [expr {$totalOhms / 1e3}] [expr {$stepDb / 10.0}]]
 emit "T {Every segment carries the same share of head resistance, so the ratios hold over sheet corners and temperature} 0 -380 0 0 0.2 0.2 {}"
 emit "T {40 kohm: the worst tap drives the preamp's 0.12 pF within 2.5 ns, and each gain stage sees 20 kohm a side} 0 -350 0 0 0.2 0.2 {}"
-emit "T {W=1u switches: a few kohm at the slow corner, small beside the tap resistance} 0 -320 0 0 0.2 0.2 {}"
+emit "T {6u switches in two fingers: near 4 kohm at slow_cold, where the gate sees only 0.6 V of drive above the 0.55 V common mode} 0 -320 0 0 0.2 0.2 {}"
 set codeGates {}
 for {set n 0} {$n < $steps} {incr n} {
     lappend codeGates d$n

@@ -18,7 +18,7 @@ T {BASE BIAS} 0 -500 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=Ra w=1e-6 l=25.30e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -410 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 0 -350 0 0 {name=l2 lab=nq}
-T {Ra 6.4k, Rb 10.9k, Rc 18.7k: quad bases at
+T {Ra 6.6k, Rb 10.7k, Rc 18.7k: quad bases at
 0.82 vcc, pair bases at 0.52 vcc, 100 uA.
 Keeps every HBT below 1.4 V Vce at 3.78 V in
 standby and above 0.35 V at slow_hot} 60 -420 0 0 0.2 0.2 {}
@@ -47,9 +47,9 @@ C {lab_pin.sym} 500 -200 0 0 {name=l14 lab=bp}
 C {sg13g2_pr/rppd.sym} 500 -80 0 0 {name=Rq1 w=0.5e-6 l=39.11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -110 0 0 {name=l15 lab=nq}
 C {lab_pin.sym} 500 -50 0 0 {name=l16 lab=bq}
-T {20 kohm: 5% load on the 531 ohm tap. Equal
-on both sides, so base currents and their
-rectified part cancel} 560 -120 0 0 0.2 0.2 {}
+T {20 kohm: a 5% load on the tap. Equal on both
+sides, so base currents and their rectified
+part cancel} 560 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 70 0 0 {name=Rq2 w=0.5e-6 l=39.11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 40 0 0 {name=l17 lab=nq}
 C {lab_pin.sym} 500 100 0 0 {name=l18 lab=bqn}
@@ -91,7 +91,8 @@ C {lab_pin.sym} 1000 100 0 0 {name=l38 lab=sqn}
 C {sg13g2_pr/cap_cmim.sym} 1000 220 0 0 {name=Cfp model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 190 0 0 {name=l39 lab=vcc}
 C {lab_pin.sym} 1000 250 0 0 {name=l40 lab=sqp}
-T {0.1 pF: with RL a ripple filter at 0.7 GHz} 1060 180 0 0 0.2 0.2 {}
+T {0.1 pF: with RL and the series capacitors a
+ripple filter near 0.3 GHz} 1060 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 370 0 0 {name=Cfn model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 340 0 0 {name=l41 lab=vcc}
 C {lab_pin.sym} 1000 400 0 0 {name=l42 lab=sqn}
@@ -377,18 +378,20 @@ C {lab_pin.sym} 3520 190 0 0 {name=l237 lab=s2}
 C {lab_pin.sym} 3480 220 0 0 {name=l238 lab=nx}
 C {lab_pin.sym} 3520 250 0 0 {name=l239 lab=gnd}
 C {lab_pin.sym} 3520 220 0 0 {name=l240 lab=gnd}
-C {sg13g2_pr/rppd.sym} 3500 370 0 0 {name=Rup1 w=1e-6 l=132.07e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3500 370 0 0 {name=Rup1 w=1e-6 l=133.40e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 340 0 0 {name=l241 lab=vddl}
 C {lab_pin.sym} 3500 400 0 0 {name=l242 lab=outp}
-T {34 kohm pairs: output common mode at vddl/2,
-17 kohm beside the 40 kohm DAC} 3560 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 520 0 0 {name=Rdn1 w=1e-6 l=132.07e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {34.3 and 33.7 kohm: output common mode just
+under vddl/2, low enough that the DAC
+switches conduct at slow_cold; 17 kohm
+beside the 40 kohm DAC} 3560 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 520 0 0 {name=Rdn1 w=1e-6 l=130.76e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 490 0 0 {name=l243 lab=outp}
 C {lab_pin.sym} 3500 550 0 0 {name=l244 lab=gnd}
-C {sg13g2_pr/rppd.sym} 3500 670 0 0 {name=Rup2 w=1e-6 l=132.07e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3500 670 0 0 {name=Rup2 w=1e-6 l=133.40e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 640 0 0 {name=l245 lab=vddl}
 C {lab_pin.sym} 3500 700 0 0 {name=l246 lab=outn}
-C {sg13g2_pr/rppd.sym} 3500 820 0 0 {name=Rdn2 w=1e-6 l=132.07e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3500 820 0 0 {name=Rdn2 w=1e-6 l=130.76e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 790 0 0 {name=l247 lab=outn}
 C {lab_pin.sym} 3500 850 0 0 {name=l248 lab=gnd}
 T {MIRRORS} 4000 -500 0 0 0.4 0.4 {}

@@ -22,7 +22,34 @@ KOBRA is a broadband gain block for the receive path of an optical link, built a
 
 ## Results at typical
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem leaf cells and SPICE levels with estimated wire loads), at the typical corner, from one run of `signoff run signoff/kobra.toml`. The bench that made it is named in each row. Nothing is drawn or extracted yet, and the real-number model and the controller's flow are not built, so the model rows and the flow rows are open.
+
+| Figure | Typical | Limit | Bench |
+|---|---|---|---|
+| S21 at 10 GHz | 10.9 dB | 9 dB or more | sp |
+| Upper -3 dB frequency | 84.7 GHz | 70 GHz or more | sp |
+| Lower -3 dB frequency, bench bias tees | below 0.1 GHz (the sweep starts there) | 1 GHz or less | sp |
+| Largest S11, 1 to 60 GHz | -15.8 dB | -8 dB or less | sp |
+| Largest S22, 1 to 60 GHz | -11.1 dB | -8 dB or less | sp |
+| Least Rollett K, 0.1 to 200 GHz | 2.45 | above 1 | sp |
+| Largest delta, 0.1 to 200 GHz | 0.22 | below 1 | sp |
+| Gain of a 10 GHz tone, whole circuit | 11.0 dB | 9 dB or more | whole |
+| Supply power, test mode off | 123 mW | 170 mW or less | whole |
+| Largest sg13_lv terminal voltage, test_en toggle | 1.24 V | 1.32 V or less | whole |
+| Largest sg13_lv terminal voltage, supply ramps | 1.20 V | 1.32 V or less | powerup |
+| Self-test code at 5 GHz, -35 dBm | 14, read as 11.25 dB | | selftest |
+| S21 at 5 GHz, test_en low | 10.94 dB | | selftest |
+| Code against S21 at 5 GHz | 0.31 dB | 1 dB or less | selftest |
+| 20 log(1 + S11) at 5 GHz | -0.55 dB | | selftest |
+| Detector-ratio error, worst of 20 samples | 0.57 dB | 1 dB or less | detector |
+| Residual comparator offset, worst of 20 samples | 0.69 dB (2.5 mV per dB at the preamp) | 1 dB or less | comparator |
+| Largest HBT Vce at 1 dB compression, 20 GHz | 1.81 V (open) | 1.5 V or less | swing |
+| Output 1 dB compression at 20 GHz, transistors | 8.7 dBm | 0 dBm or more (model row) | swing |
+| Cell current overshoot, 10% iref step | 2.7% | 10% or less | bias |
+| Noise figure at 20 GHz (stretch) | 6.0 dB | 7 dB or less | noise |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic |
+
+At the other three corners every row above holds except the upper -3 dB frequency at slow_hot (59.9 GHz), the largest Vce (1.78 to 1.92 V) and the power-up voltage at slow_cold (1.326 V). `signoff/pending` lists these with their causes. The self-test code stays within 0.88 dB of S21 at every corner (worst at fast_cold, where 20 log(1 + S11) is -0.87 dB).
 
 ## Running it
 
