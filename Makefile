@@ -58,3 +58,9 @@ signoff: build
 
 test: build
 	tclsh tests/all.tcl
+
+# each block's shortest bench at the corner crossings, once, outside CI
+CROSSINGS := fast_hot_low,fast_hot_high,slow_devices_fast_passives,fast_devices_slow_passives
+.PHONY: crossings
+crossings: build
+	signoff sim bench/crossings.toml sp bias mute detector comparator --corner $(CROSSINGS) --out build/signoff/crossings
