@@ -1,10 +1,10 @@
 * rfout takes its DC from vcc through the user's bias tee, and iref is the
 * 100 uA bench reference sourced into the pin.
-.subckt kobra_top rfin rfout vcc vddl gnd iref clk rst_n test_en sdo done
+.subckt kobra_top rfin rfout vcc vddl gnd iref clk rst_n test_en sdo done lbr=40p
 
 * AMPLIFIER
 xlines rfin iend oend rfout i1 i2 i3 i4 o1 o2 o3 o4
-+ c0_1 e1_1 c1_1 e2_1 r1_1 r2_1 c0_2 e1_2 c1_2 e2_2 r1_2 r2_2 c0_3 e1_3 c1_3 e2_3 r1_3 r2_3 c0_4 e1_4 c1_4 e2_4 r1_4 r2_4 gnd kobra_lines
++ c0_1 e1_1 c1_1 e2_1 r1_1 r2_1 c0_2 e1_2 c1_2 e2_2 r1_2 r2_2 c0_3 e1_3 c1_3 e2_3 r1_3 r2_3 c0_4 e1_4 c1_4 e2_4 r1_4 r2_4 gnd kobra_lines lbr={lbr}
 xcore i1 i2 i3 i4 o1 o2 o3 o4 vb0 vb1 vb2
 + c0_1 e1_1 c1_1 e2_1 r1_1 r2_1 c0_2 e1_2 c1_2 e2_2 r1_2 r2_2 c0_3 e1_3 c1_3 e2_3 r1_3 r2_3 c0_4 e1_4 c1_4 e2_4 r1_4 r2_4 gnd kobra_core
 
