@@ -7,22 +7,26 @@ vten test_en 0 {vddl}
 iiref vcc iref 100u
 
 * GAIN CELL BIAS PATHS
-* Q0 with its Re and Rb, fed from vcc through the two cascodes as in the cell
-.subckt cellbias vb0 vb1 vb2 vcc gnd
+* Q0 with its Re and Rb, the cascodes on the cell's own base string from vcc
+.subckt cellbias vb0 vcc gnd
 vrb vb0 rbt 0
-xrb rbt b0 gnd rppd w=1e-6 l=7.5e-6 b=0 m=1
-xq0 c0 b0 e0 gnd npn13G2 Nx=5
+xrb rbt b0 gnd rppd w=1e-6 l=15.2e-6 b=0 m=1
+xq0 c0 b0 e0 gnd npn13G2 Nx=3
 vre e0 ret 0
-xre ret gnd gnd rsil w=8e-6 l=21.6e-6 b=0 m=1
-xrf1 vb1 b1 gnd rppd w=1e-6 l=3.58e-6 b=0 m=1
-xq1 c1 b1 c0 gnd npn13G2 Nx=5
-xrf2 vb2 b2 gnd rppd w=1e-6 l=3.58e-6 b=0 m=1
-xq2 vcc b2 c1 gnd npn13G2 Nx=5
+xre ret gnd gnd rppd w=40e-6 l=0.5e-6 b=0 m=1
+xq1 c1 b1 c0 gnd npn13G2 Nx=3
+xq2 vcc b2 c1 gnd npn13G2 Nx=3
+xd0 a0 a0 gnd gnd npn13G2 Nx=1
+xd1 a1 a1 a0 gnd npn13G2 Nx=1
+xr1 a1 b1 gnd rppd w=1e-6 l=4.76e-6 b=0 m=1
+xd2 a2 a2 b1 gnd npn13G2 Nx=1
+xr2 a2 b2 gnd rppd w=1e-6 l=3.02e-6 b=0 m=1
+xr3 b2 vcc gnd rppd w=1e-6 l=3.02e-6 b=0 m=1
 .ends
-xcell1 vb0 vb1 vb2 vcc 0 cellbias
-xcell2 vb0 vb1 vb2 vcc 0 cellbias
-xcell3 vb0 vb1 vb2 vcc 0 cellbias
-xcell4 vb0 vb1 vb2 vcc 0 cellbias
+xcell1 vb0 vcc 0 cellbias
+xcell2 vb0 vcc 0 cellbias
+xcell3 vb0 vcc 0 cellbias
+xcell4 vb0 vcc 0 cellbias
 
 * SINK LOADS, the PMOS diode that each lv block makes from vddl
 .subckt lvdiode sink vddl

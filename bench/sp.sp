@@ -19,7 +19,9 @@ rten tens test_en 50
 csdo sdo 0 10f
 cdone done 0 10f
 
-xdut rfin rfout vcc vddl 0 iref clk rst_n test_en sdo done kobra_top
+* base-return inductance, 40 pH unless a run sweeps it
+.param lbr=40p
+xdut rfin rfout vcc vddl 0 iref clk rst_n test_en sdo done kobra_top lbr={lbr}
 
 * BENCH BIAS TEES
 cbin p1 rfin 10n
@@ -32,5 +34,16 @@ v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 set num_threads=1
 sp dec 40 0.1e9 250e9
 wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* PEAKING AND INPUT MATCH
+* The detectors see a1 (1 + S11) at rfin, so the self-test reads S21 off by
+* 20 log(1 + S11) at its 5 GHz tone.
+let s21_db = db(s_2_1)
+let match_db = db(1 + s_1_1)
+meas sp s21_ref_db find s21_db at=10e9
+meas sp s21_peak_db max s21_db from=10e9 to=200e9
+meas sp match_5g_db find match_db at=5e9
+let peaking_db = s21_peak_db - s21_ref_db
+print peaking_db
 .endc
 .end

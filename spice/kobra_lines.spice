@@ -33,7 +33,7 @@ r1 n1 b {6.2832*70e9*lval/10}
 + c0_2 e1_2 c1_2 e2_2 r1_2 r2_2
 + c0_3 e1_3 c1_3 e2_3 r1_3 r2_3
 + c0_4 e1_4 c1_4 e2_4 r1_4 r2_4 gnd
-+ lin=90p lout=90p le=10p lbr=40p cline=15f
++ lin=90p lout=90p le=20p lbr=40p cline=15f
 
 * input line
 xi0 rfin i1 kobra_lsec lsec={lin/2}

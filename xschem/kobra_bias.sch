@@ -6,11 +6,11 @@ S {}
 E {}
 T {KOBRA_BIAS} -300 -520 0 0 0.4 0.4 {}
 T {vb0 REPLICA
-One gain cell has Q0 Nx=5 at 7.5 mA, Re 11 ohm rsil (w=10u l=14.4u)
-and Rb 2 kohm rppd (w=1u l=7.4u). QREF is one emitter of it at the
-same current density, 1.5 mA, with Re and Rb five times larger, so a
-cell on vb0 carries five times the replica current. The split makes
-the replica current 15 iref.
+One gain cell has Q0 Nx=3 at 6.15 mA, Re 5 ohm rppd (w=40u l=0.5u)
+and Rb 4 kohm rppd (w=1u l=15.2u). QREF is one emitter of it at the
+same current density, 2.05 mA, with Re and Rb three times larger, so a
+cell on vb0 carries three times the replica current. The split makes
+the replica current 20.5 iref.
 For a new cell: RER w = (cell Re w)/Nx, RBR = Nx Rb, and the split ratio
 (I_cell/Nx)/iref in QS2 (Nx) and RS2.} -300 -900 0 0 0.4 0.4 {}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=iref}
@@ -26,9 +26,9 @@ C {iopin.sym} -300 -130 0 0 {name=p10 lab=ibgs_i}
 C {iopin.sym} -300 -100 0 0 {name=p11 lab=ibgs_o}
 C {iopin.sym} -300 -70 0 0 {name=p12 lab=ibpre}
 C {opin.sym} -300 -40 0 0 {name=p13 lab=vrefl}
-T {cascode divider, 1 mA: vb2 3.35 V
-and vb1 2.2 V at typ with four cells
-of base current on each} -40 -90 0 0 0.2 0.2 {}
+T {divider, 1 mA: vbs for the split;
+vb1 and vb2 are no longer loaded,
+the cells bias their cascodes} -40 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RD1 w=4e-6 l=3.19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vb2}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 760 240 0 0 {name=l26 lab=hd}
 C {lab_pin.sym} 800 270 0 0 {name=l27 lab=hc}
 C {lab_pin.sym} 800 240 0 0 {name=l28 lab=gnd}
 T {beta helper: supplies the four Q0
-base currents, up to 100 uA} 1000 150 0 0 0.2 0.2 {}
+base currents, up to 160 uA} 1000 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 240 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 210 0 0 {name=l29 lab=hc}
 C {lab_pin.sym} 1020 240 0 0 {name=l30 lab=iref}
@@ -96,23 +96,23 @@ T {dominant pole of the vb0 loop} 1780 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 240 0 0 {name=CX model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 210 0 0 {name=l37 lab=iref}
 C {lab_pin.sym} 1820 270 0 0 {name=l38 lab=gnd}
-T {Rb of the replica, 5 x 2 kohm} -40 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RBR w=1e-6 l=38.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {Rb of the replica, 3 x 4 kohm} -40 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RBR w=1e-6 l=46.16e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 450 0 0 {name=l39 lab=vb0}
 C {lab_pin.sym} 0 510 0 0 {name=l40 lab=bref}
-T {replica, Nx=1 at 1.5 mA} 220 390 0 0 0.2 0.2 {}
+T {replica, Nx=1 at 2.05 mA} 220 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 260 480 0 0 {name=QREF model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 450 0 0 {name=l41 lab=sn}
 C {lab_pin.sym} 240 480 0 0 {name=l42 lab=bref}
 C {lab_pin.sym} 280 510 0 0 {name=l43 lab=eref}
 C {lab_pin.sym} 280 480 0 0 {name=l44 lab=gnd}
-T {Re of the replica, 5 x 11 ohm:
-rsil as in the cell, same l, w/5} 480 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 520 480 0 0 {name=RER w=2e-6 l=14.4e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {Re of the replica, 3 x 5 ohm:
+rppd as in the cell, same l, w/3} 480 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 480 0 0 {name=RER w=13.33e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 450 0 0 {name=l45 lab=eref}
 C {lab_pin.sym} 520 510 0 0 {name=l46 lab=gnd}
 T {split of the replica current: QS1 carries
-1/15 of it and meets iref, QS2 14/15
+1/20.5 of it and meets iref, QS2 19/20.5
 less QS3; equal emitter density and
 250 mV of degeneration set the ratio} 740 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 780 480 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}
@@ -124,17 +124,17 @@ T {2.5 kohm at 100 uA} 1000 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 480 0 0 {name=RS1 w=1e-6 l=9.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 450 0 0 {name=l51 lab=es1}
 C {lab_pin.sym} 1040 510 0 0 {name=l52 lab=sn}
-C {sg13g2_pr/npn13G2.sym} 1300 480 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=14}
+C {sg13g2_pr/npn13G2.sym} 1300 480 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=19}
 C {lab_pin.sym} 1320 450 0 0 {name=l53 lab=cs2}
 C {lab_pin.sym} 1280 480 0 0 {name=l54 lab=vbs}
 C {lab_pin.sym} 1320 510 0 0 {name=l55 lab=es2}
 C {lab_pin.sym} 1320 480 0 0 {name=l56 lab=gnd}
-T {185 ohm at 1.35 mA} 1520 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 480 0 0 {name=RS2 w=4e-6 l=2.58e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {132 ohm at 1.9 mA} 1520 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 480 0 0 {name=RS2 w=4e-6 l=1.764e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 450 0 0 {name=l57 lab=es2}
 C {lab_pin.sym} 1560 510 0 0 {name=l58 lab=sn}
 T {collector drop 1.5 V} 1780 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1820 480 0 0 {name=RC2 w=2e-6 l=8.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 480 0 0 {name=RC2 w=2e-6 l=5.83e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 450 0 0 {name=l59 lab=vcc}
 C {lab_pin.sym} 1820 510 0 0 {name=l60 lab=cs2}
 T {split branch of 50 uA, exact} -40 630 0 0 0.2 0.2 {}
