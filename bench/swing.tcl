@@ -1,4 +1,4 @@
-# Swing bench: finds the 20 GHz drive of 1 dB compression on a stepped
+# Swing bench: finds the 20 GHz drive of 1 dB compression on a ramped
 # drive, then runs that drive at 20 GHz and at 2 GHz with test_en low and
 # high and prints the largest collector-emitter voltage of every HBT in the
 # IP, the stack sum and the Vce of each stacked device.
@@ -9,8 +9,9 @@ source [file join $here rundeck.tcl]
 source [file join $here stack.tcl]
 
 set frequency 20e9
-set levels {-20 -16 -12 -8 -6 -5 -4 -3 -2 -1 0}
-set dwell 0.6e-9
+set levels {-20 -16 -12 -8 -6 -5 -4 -3.5 -3 -2.5 -2}
+set first -22
+set seconds_per_db 0.3e-9
 set cells 4
 
 # emf amplitude of a 50 ohm source for a drive in dBm
@@ -41,38 +42,34 @@ rload pl 0 50
 
 set running_clock "pulse(0 {vddl} 1n 50p 50p 2.45n 5n)"
 
-# STEPPED DRIVE
+# RAMPED DRIVE
+# The drive rises smoothly by 1 dB every 0.3 ns, and the gain at a level is read
+# over the 8 periods centred where the drive passes that level. A stepped drive
+# puts breakpoints into the run, and at fast_cold the HBT model of the bias
+# devices then stalls on a timestep near 1e-24 s.
 # The clock is held low here: with test_en low the controller does not bear on the gain.
-# Each step ramps over 80 ps, because an abrupt step past compression stalls the HBT model.
-set points {}
-set t 0.0
-foreach level $levels {
-    lappend points [format %.4g $t] [format %.6g [emf $level]]
-    set t [expr {$t + $dwell}]
-    lappend points [format %.4g [expr {$t - 80e-12}]] [format %.6g [emf $level]]
-}
-set stop [expr {[llength $levels] * $dwell}]
-set drive "bsrc src 0 v = pwl(time, [join $points {, }]) * sin(6.283185307*$frequency*time)"
-write_deck stepped "KOBRA swing, stepped 20 GHz drive" "[fixture 0 0 $drive]
+set stop [expr {([lindex $levels end] - $first) * $seconds_per_db + 4.5 / $frequency}]
+set growth [expr {log(10.0) / 20.0 / $seconds_per_db}]
+set drive "bsrc src 0 v = [format %.6g [emf $first]] * exp([format %.6g $growth] * time) * sin(6.283185307*$frequency*time)"
+write_deck ramped "KOBRA swing, ramped 20 GHz drive" "[fixture 0 0 $drive]
 .save v(src) v(pl)
 .control
-tran 1p $stop 0 2.5p
+tran 1p [format %.4g $stop] 0 2.5p
 set wr_singlescale
 set wr_vecnames
-wrdata stepped.txt v(src) v(pl)
+wrdata ramped.txt v(src) v(pl)
 .endc"
-run_deck stepped
-set data [read_table [file join $env(SIGNOFF_DIR) stepped.txt]]
+run_deck ramped
+set data [read_table [file join $env(SIGNOFF_DIR) ramped.txt]]
 set time [column $data time]
 set gains {}
-set start 0.0
 foreach level $levels {
-    set t1 [expr {$start + $dwell - 50e-12}]
-    set t0 [expr {$t1 - 8.0 / $frequency}]
+    set centre [expr {($level - $first) * $seconds_per_db}]
+    set t0 [expr {$centre - 4.0 / $frequency}]
+    set t1 [expr {$centre + 4.0 / $frequency}]
     set incident [expr {[tone_amplitude $time [column $data v(src)] $frequency $t0 $t1] / 2}]
     set output [tone_amplitude $time [column $data v(pl)] $frequency $t0 $t1]
     lappend gains [db20 [expr {$output / $incident}]]
-    set start [expr {$start + $dwell}]
 }
 lassign [compression_point $levels $gains] in1db out1db gain
 puts [format "swing_gain_20g_db = %.3f" $gain]
@@ -80,9 +77,10 @@ puts [format "swing_ip1db_20g_dbm = %.3f" $in1db]
 puts [format "swing_op1db_20g_dbm = %.3f" $out1db]
 
 # OPERATING POINT
+# A transient with a 1 ps step from this point stalls at fast_cold, 85 C, so the step is 10 ps.
 write_deck swing_dc "KOBRA swing, operating point" "[fixture 0 $running_clock {vrf src 0 0}]
 .control
-tran 1p 10p
+tran 10p 200p
 [join [dc_lines $cells] "\n"]
 .endc"
 lassign [dc_figures [run_deck swing_dc] $cells] min0 max0 min1 max1 min2 max2
@@ -90,11 +88,14 @@ foreach device {0 1 2} low [list $min0 $min1 $min2] high [list $max0 $max1 $max2
     puts [format "vce_dc_q%d_min_v = %.4f" $device $low]
     puts [format "vce_dc_q%d_max_v = %.4f" $device $high]
 }
+puts [format "vce_dc_min_v = %.4f" [expr {min($min0, $min1, $min2)}]]
+puts [format "vce_dc_max_v = %.4f" [expr {max($max0, $max1, $max2)}]]
 
 # FULL SWING
 # The 2 GHz tone has the same drive as the 20 GHz one. Each run skips its first
 # nanosecond, in which the Q0 base bias settles to the drive.
 set worst -1e9
+set stack_sum -1e9
 set stack_worst {}
 foreach {tone name stop} {20e9 20g 3n 2e9 2g 4n} {
     foreach {state level} [list low 0 high {{vddl}}] {
@@ -110,13 +111,16 @@ tran 1p $stop 1n 2.5p
         puts [format "vce_max_%s_%s_v = %.4f" $name $state $value]
         set worst [expr {max($worst, $value)}]
         set figures [stack_figures $log $cells]
-        if {$stack_worst eq "" || [lindex $figures 0] > [lindex $stack_worst 0]} {
+        set stack_sum [expr {max($stack_sum, [lindex $figures 0])}]
+        if {$stack_worst eq "" || [tcl::mathfunc::max {*}[lrange $figures 1 3]] > [tcl::mathfunc::max {*}[lrange $stack_worst 1 3]]} {
             set stack_worst $figures
         }
     }
 }
+# the largest stack sum of all runs, and the device figures of the run in
+# which a stacked device reached the largest Vce
 lassign $stack_worst sum share0 share1 share2 spread
-puts [format "stack_sum_v = %.4f" $sum]
+puts [format "stack_sum_v = %.4f" $stack_sum]
 puts [format "stack_q0_v = %.4f" $share0]
 puts [format "stack_q1_v = %.4f" $share1]
 puts [format "stack_q2_v = %.4f" $share2]

@@ -35,13 +35,13 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vb2}
 C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=RD2 w=2e-6 l=8.12e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=vb2}
 C {lab_pin.sym} 260 30 0 0 {name=l4 lab=vb1}
-T {vbs 2.0 V: base of the split, low
-enough that QS1 and QS3 stay out of
-saturation at slow_hot} 480 -90 0 0 0.2 0.2 {}
+T {vbs 1.93 V at typ: base of the split,
+low enough that QS1 keeps 0.6 V at
+fast_cold, high enough for QREF at slow_cold} 480 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RD3 w=4e-6 l=2.82e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=vb1}
 C {lab_pin.sym} 520 30 0 0 {name=l6 lab=vbs}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RD4 w=2e-6 l=15.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RD4 w=2e-6 l=13.21e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 0 {name=l7 lab=vbs}
 C {lab_pin.sym} 780 30 0 0 {name=l8 lab=gnd}
 T {1.4 pF each} 1000 -90 0 0 0.2 0.2 {}
