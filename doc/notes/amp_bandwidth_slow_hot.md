@@ -12,4 +12,6 @@ At slow_hot S21 falls steadily from 20 GHz on, while at fast_cold it rises by ab
 - Rs1 at 40 ohm gave 67.5 GHz at slow_hot but 2.0 dB of peaking at fast_cold, and 3.4 dB with K of 1.68 at Lbr of 50 pH (sp bench, fast_cold, schematic). The boost from the base return scales with fT, so it peaks the fast corner before it helps the slow one.
 - The input termination went from 50 to 55.5 ohm to centre 20 log(1 + S11) at 5 GHz at typ (from -0.41 dB to -0.08 dB). A larger termination raises S21 below a few GHz only, where the Rb feeds and the taps load the line, and so costs 5 GHz at slow_hot: 63.8 GHz (sp bench, slow_hot, schematic).
 
-The row stays open at 63.8 GHz. Closing it needs a cell whose input loss does not grow as fT falls, for example a smaller Cb with more Gm behind it, which we have not tried on the whole circuit.
+- Cb from 250 to 170 fF, with Re from 5 to 4 ohm to keep the gain, left slow_hot at 63.7 GHz and typ at 102.8 GHz (sp bench, schematic). The lower Re raises the device's own input capacitance, Cpi/(1 + gm Re), which may offset the smaller Cb. We did not separate the two.
+
+The row stays open at 63.8 GHz. Closing it needs a cell whose input loss does not grow as fT falls, or a gain slope that rises at slow_hot alone, and none of the attempts gave it.
