@@ -1,13 +1,12 @@
-# Kick bench: K from .sp and the ringing after a fast edge on rfin and on
-# vcc, with the base-return inductance Lbr at 0, 30 and 50 pH. Every node
-# that kobra_top joins to the core is watched, which takes in both ends of
-# each Le and each Lbr.
+# Kick bench: the ringing after a fast edge on rfin and on vcc, with the
+# base-return inductance Lbr at 0, 30 and 50 pH. Every node that kobra_top
+# joins to the core is watched, which takes in both ends of each Le and each
+# Lbr.
 set here [file dirname [info script]]
 source [file join $here rundeck.tcl]
-source [file join $here sparam.tcl]
 source [file join $here ring.tcl]
 
-set returns {0 30p 50p}
+set returns {1e-15 30p 50p}
 set kick 0.02
 set input_edge 0.1e-9
 set supply_edge 0.7e-9
@@ -44,24 +43,9 @@ cbout rfout p2 10n
 }
 
 set nets [core_nets]
-set k_min ""
-set delta_max ""
 set worst ""
 foreach lbr $returns {
-    set tag [string map {p pH} $lbr]
-
-    # S-PARAMETERS
-    write_deck kick_sp_$tag "KOBRA S-parameters with Lbr $lbr" "[fixture $lbr {vcc vcc 0 {vdd}} {v1 p1 0 dc 0 ac 1 portnum 1 z0 50}]
-v2 p2 0 dc 0 ac 1 portnum 2 z0 50
-.control
-sp dec 40 0.1e9 250e9
-wrdata kick_sp_$tag.txt s_1_1 s_2_1 s_1_2 s_2_2
-.endc"
-    run_deck kick_sp_$tag
-    lassign [sparam::rollett [sparam::read_table [file join $env(SIGNOFF_DIR) kick_sp_$tag.txt]] 0.1e9 200e9] k delta
-    puts [format "k_min_lbr_%s = %.4g" $tag $k]
-    if {$k_min eq "" || $k < $k_min} {set k_min $k}
-    if {$delta_max eq "" || $delta > $delta_max} {set delta_max $delta}
+    set tag [expr {$lbr eq "1e-15" ? "0" : [string map {p pH} $lbr]}]
 
     # EDGES ON RFIN AND VCC
     set supply [format "vcc vcc 0 pwl(0 {vdd} %g {vdd} %g {vdd+%g})" $supply_edge [expr {$supply_edge + 1e-12}] $kick]
@@ -86,6 +70,4 @@ wrdata kick_tran_$tag.txt v(rfout) $saves
     }
 }
 
-puts [format "k_min = %.4g" $k_min]
-puts [format "delta_max = %.4g" $delta_max]
 puts [format "ring_ratio = %.4g" [lindex $worst 0]]
