@@ -76,7 +76,7 @@ razc azcs az_cmp 200
 + v(xdeti.sqp) v(xdeti.sqn) v(xdeto.sqp) v(xdeto.sqn) v(vcc)
 .control
 set num_threads=1
-tran 2p 76n 0 5p
+tran 2p 100n 0 5p
 let pa = v(pap) - v(pan)
 let pb = v(pbp) - v(pbn)
 let pacm = (v(pap) + v(pan)) / 2

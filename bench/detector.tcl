@@ -12,11 +12,29 @@ namespace eval detector {
 # and both autozeros from t0, az_det low at t0 + 25 ns, az_cmp low at
 # t0 + 30 ns, mute low at t0 + 35 ns, strobe at t0 + 55 ns. Each window is a
 # whole number of 5 GHz periods and ends where the chain hands its value on.
+# The bench runs on to t0 + 80 ns, where the tone-on level has settled.
 proc detector::trial_windows {t0} {
     return [dict create \
         az [list [expr {$t0 + 20e-9}] [expr {$t0 + 25e-9}]] \
         muted [list [expr {$t0 + 28e-9}] [expr {$t0 + 30e-9}]] \
-        on [list [expr {$t0 + 53e-9}] [expr {$t0 + 55e-9}]]]
+        on [list [expr {$t0 + 53e-9}] [expr {$t0 + 55e-9}]] \
+        final [list [expr {$t0 + 78e-9}] [expr {$t0 + 80e-9}]]]
+}
+
+# Share of the tone-on step still to come at the strobe, in percent, the
+# larger of the two preamp inputs
+proc detector::settling_pct {data windows} {
+    set worst 0.0
+    foreach name {pa pb} {
+        set muted [mean_in $data $name $windows muted]
+        set on [mean_in $data $name $windows on]
+        set final [mean_in $data $name $windows final]
+        if {$final == $muted} {
+            error "no tone-on step at $name"
+        }
+        set worst [expr {max($worst, abs(($final - $on) / ($final - $muted)))}]
+    }
+    return [expr {100.0 * $worst}]
 }
 
 proc detector::mean_in {data name windows key} {
@@ -83,7 +101,8 @@ proc detector::figures {path code windows} {
         gs_offset_mv [expr {1e3 * $stageOffset}] \
         gs_range_mv $gainStageRangeMv \
         pa_cm_v [mean_in $data pacm $windows on] \
-        pb_cm_v [mean_in $data pbcm $windows on]]
+        pb_cm_v [mean_in $data pbcm $windows on] \
+        settling_pct [settling_pct $data $windows]]
 }
 
 # usage: tclsh bench/detector.tcl CODE T0, in the run folder of the bench

@@ -5,7 +5,7 @@ set cases [file join [file dirname [info script]] cases]
 
 # The tables hold a 5 mV tone at rfin, 11 dB more at rfout, and pa, pb, ga,
 # gb, sqa, sqb stepping from muted to tone-on values at 3.5 ns with ripple.
-set windows [dict create az {1e-9 2e-9} muted {2e-9 3e-9} on {4e-9 6e-9}]
+set windows [dict create az {1e-9 2e-9} muted {2e-9 3e-9} on {4e-9 6e-9} final {5e-9 6e-9}]
 
 proc figure {path code windows name} {
     return [dict get [detector::figures $path $code $windows] $name]
@@ -53,8 +53,24 @@ test detector-8 {trial windows follow the controller's cycles} {
     format "%.0f %.0f %.0f %.0f" {*}[lmap t [concat [dict get $trial muted] [dict get $trial on]] {expr {$t * 1e9}}]
 } {48 50 73 75}
 
+# The settling tables step pa and pb from their muted levels at 2 ns with
+# time constants of 1 ns and 0.5 ns, the other way round in the swapped one.
+set settling [dict create az {0.2e-9 1e-9} muted {1e-9 2e-9} on {4.8e-9 5e-9} final {9e-9 10e-9}]
+
+test detector-14 {share of the step still to come at the strobe} {
+    format %.2f [figure [file join $cases det_settling.txt] 14 $settling settling_pct]
+} 5.46
+
+test detector-15 {the slower input is taken in either order} {
+    format %.2f [figure [file join $cases det_settling_swapped.txt] 14 $settling settling_pct]
+} 5.46
+
+test detector-16 {trial windows run on to the settled level} {
+    format "%.0f %.0f" {*}[lmap t [dict get [detector::trial_windows 20e-9] final] {expr {$t * 1e9}}]
+} {98 100}
+
 test detector-9 {a signal that falls with the tone fails} -body {
-    set reversed [dict create az {1e-9 2e-9} muted {4e-9 6e-9} on {2e-9 3e-9}]
+    set reversed [dict create az {1e-9 2e-9} muted {4e-9 6e-9} on {2e-9 3e-9} final {5e-9 6e-9}]
     detector::figures [file join $cases det_trial.txt] 14 $reversed
 } -returnCodes error -match glob -result {*must rise*}
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 # STRING
-set totalOhms 40e3       ;# across bp/bn, and again across ap/an
+set totalOhms 20e3       ;# across bp/bn, and again across ap/an
 set steps 32
 set stepDb 0.5
 set replicaCode 4        ;# r0 = 10^(-0.2)
@@ -14,8 +14,8 @@ set headShare 0.05
 set minWidth 0.5         ;# um
 
 # SWITCH
-set switchW 6u
-set switchFingers 2
+set switchW 12u
+set switchFingers 4
 set switchL 0.13u
 
 proc ratio {n} {
@@ -128,8 +128,8 @@ foreach port $ports {
 emit [format "T {DAC: %.0f kohm string across bp/bn, code n switches 10^(-%.2f n) onto pbp/pbn} 0 -420 0 0 0.3 0.3 {}" \
     [expr {$totalOhms / 1e3}] [expr {$stepDb / 10.0}]]
 emit "T {Every segment carries the same share of head resistance, so the ratios hold over sheet corners and temperature} 0 -380 0 0 0.2 0.2 {}"
-emit "T {40 kohm: the worst tap drives the preamp's 0.12 pF within 2.5 ns, and each gain stage sees 20 kohm a side} 0 -350 0 0 0.2 0.2 {}"
-emit "T {6u switches in two fingers: near 4 kohm at slow_cold, where the gate sees only 0.6 V of drive above the 0.55 V common mode} 0 -320 0 0 0.2 0.2 {}"
+emit "T {20 kohm: the replica tap, the slowest, sees about 4 kohm, and each gain stage sees 10 kohm a side} 0 -350 0 0 0.2 0.2 {}"
+emit "T {12u switches in four fingers: 1.2 kohm at slow_cold with the common mode at 0.52 V, where a 6u switch at the earlier 0.59 V measured 13 kohm} 0 -320 0 0 0.2 0.2 {}"
 set codeGates {}
 for {set n 0} {$n < $steps} {incr n} {
     lappend codeGates d$n

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {INPUT TAP} 0 -340 0 0 0.4 0.4 {}
-T {550 ohm: about half of the divider's
+T {577 ohm: about half of the divider's
 1.05 kohm, trimmed on the detector bench
 at typical so that the two taps differ by
 6.02 dB with the detectors, the DC block
@@ -31,7 +31,7 @@ C {ipin.sym} -200 -340 0 0 {name=p3 lab=mute}
 C {opin.sym} -120 -400 0 0 {name=p4 lab=tapi}
 C {opin.sym} -120 -370 0 0 {name=p5 lab=tapo}
 C {iopin.sym} -120 -340 0 0 {name=p6 lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=Rin w=2e-6 l=3.99e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=Rin w=2e-6 l=4.19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -270 0 0 {name=l1 lab=rfin}
 C {lab_pin.sym} 0 -210 0 0 {name=l2 lab=tapi}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=Mi l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
