@@ -1,12 +1,22 @@
 source [file join [file dirname [info script]] rundeck.tcl]
 
+# SENSITIVITY
+# The detector chain at the preamp input, per corner, from the detector bench
+# on the schematic. Each pair carries ten over ln(10) times it at balance.
+set sensitivities {typ 3.70e-3 slow_hot 2.46e-3 fast_cold 5.10e-3 slow_cold 6.00e-3}
+
+proc corner_sensitivity {table corner} {
+    if {![dict exists $table $corner]} {
+        error "no detector sensitivity for corner \"$corner\""
+    }
+    return [dict get $table $corner]
+}
+
 # SEARCH SETTINGS
-set volts_per_db 2.5e-3         ;# detector chain at the preamp input, typ (detector bench)
-set search_range 10.5e-3        ;# 3 dB either side of balance
-set search_steps 7              ;# 0.16 mV final interval, 9 runs in all
+set search_db 3.0               ;# either side of balance
+set search_steps 7              ;# 9 runs in all
 
 # STIMULUS
-set balance 15e-3               ;# each pair's signal at balance
 set muted_a 40e-3               ;# muted offsets, opposite signs so that
 set muted_b -40e-3              ;# both add at the preamp output
 set common_mode 0.6
@@ -195,6 +205,9 @@ if {[info exists argv0] && [file tail $argv0] eq "comparator.tcl"} {
     set resolve_times {}
     set outputs {}
     if {[catch {
+        set volts_per_db [corner_sensitivity $sensitivities $env(SIGNOFF_CORNER)]
+        set balance [expr {$volts_per_db * 10.0 / log(10)}]
+        set search_range [expr {$search_db * $volts_per_db}]
         set low [expr {-$search_range}]
         set trip [trip_search decide_at $low $search_range $search_steps]
         set figure [offset_db $trip $volts_per_db]

@@ -113,4 +113,13 @@ test comparator-21 {a garbled resolve time fails} -body {
     slowest {0.41 nan}
 } -returnCodes error -match glob -result {bad resolve time*}
 
+test comparator-sensitivity-1 {each corner takes its own sensitivity} {
+    set table {typ 3.7e-3 slow_hot 2.5e-3}
+    list [corner_sensitivity $table slow_hot] [corner_sensitivity $table typ]
+} {2.5e-3 3.7e-3}
+
+test comparator-sensitivity-2 {a corner with no sensitivity fails} -body {
+    corner_sensitivity {typ 3.7e-3} fast_cold
+} -returnCodes error -match glob -result {*no detector sensitivity*}
+
 cleanupTests
