@@ -15,7 +15,7 @@ A first follower of Nx=1 at 0.6 mA with 1 pF blocks gave 4.2 mV per dB at typ wi
 
 ## Results
 
-Over 20 mismatch samples at typ the detector-ratio error now spreads from -0.25 to +0.12 dB, 0.25 dB worst against 0.57 dB before, and the sensitivity from 3.56 to 3.96 mV per dB (detector bench, typ, 20 samples, schematic). At the four corners without mismatch the bench gives the figures below (detector bench, schematic).
+Over 20 mismatch samples at typ the detector-ratio error now spreads from -0.25 to +0.12 dB, 0.25 dB worst against 0.57 dB before, and the sensitivity from 3.56 to 3.96 mV per dB (detector bench, typ, 20 samples, schematic). With the comparator's 0.49 dB worst of 20 samples (see the note on the comparator offset), the sum is 0.74 dB, within the 1 dB limit but above the 0.6 dB aimed for. At the four corners without mismatch the bench gives the figures below (detector bench, schematic).
 
 | Corner | Sensitivity at the preamp | Ratio error | Preamp input common mode | Settling at the strobe |
 |---|---|---|---|---|
