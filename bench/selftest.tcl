@@ -79,6 +79,58 @@ vload pl 0 dc 0 ac 0 portnum 2 z0 50
 }]
 }
 
+# The tone sets the step, ten points a period and never more than 20 ps, so
+# the tone's integration error stays the same at every frequency. Trapezoidal
+# integration holds the tone's amplitude at that step, where gear would damp it
+# unless given twice the points. xtrtol puts back the usual truncation
+# tolerance of 7, which ngspice lowers to 1 whenever XSPICE bridges are present.
+proc transient_step {tone} {
+    if {![string is double -strict $tone] || $tone <= 0} {
+        error "tone $tone is not a frequency"
+    }
+    return [expr {min(20e-12, 0.1 / $tone)}]
+}
+
+# The transient has stalled with a timestep too small at one clock edge on one
+# step and run through on a step 4% shorter, which moves every time point.
+# Two shorter steps are tried before the bench fails.
+proc transient_steps {tone} {
+    set step [transient_step $tone]
+    return [lmap factor {1.0 0.96 0.92} {format %.4g [expr {$factor * $step}]}]
+}
+
+proc transient_control {step stop} {
+    return [string map [list @STEP@ $step @STOP@ $stop] {
+.option method=trap
+.save v(clk) v(sdo) v(done)
+.control
+set xtrtol=7
+tran @STEP@ @STOP@ 0 @STEP@
+rusage totiter accept rejected time
+wrdata selftest_tran.txt v(clk) v(sdo) v(done)
+.endc}]
+}
+
+# The log of a stalled attempt is kept under its step
+proc run_sequence {tone level stop} {
+    global env
+    foreach step [transient_steps $tone] {
+        write_deck selftest_tran "KOBRA self-test sequence" "[fixture $tone $level 1][transient_control $step $stop]"
+        if {![catch {run_deck selftest_tran} message]} {
+            return $step
+        }
+        set log [file join $env(SIGNOFF_DIR) selftest_tran.log]
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+        if {![string match "*Timestep too small*" $text]} {
+            error $message
+        }
+        file rename -force $log [file join $env(SIGNOFF_DIR) selftest_tran_$step.log]
+    }
+    error "the sequence stalls on every step of [transient_steps $tone]"
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "selftest.tcl"} {
     set tone 5e9
     set level -35
@@ -94,14 +146,8 @@ wrdata selftest_sp.txt s_1_1 s_2_1
 .endc"
     run_deck selftest_sp
 
-    # FULL SEQUENCE: RESET, TEST_EN AT 12 NS, 97 CYCLES
-    write_deck selftest_tran "KOBRA self-test sequence" "[fixture $tone $level 1]
-.save v(clk) v(sdo) v(done)
-.control
-tran 20p 510n 0 20p
-wrdata selftest_tran.txt v(clk) v(sdo) v(done)
-.endc"
-    run_deck selftest_tran
+    # FULL SEQUENCE: RESET, TEST_EN AT 12 NS, UP TO 99 CYCLES AND THE FIVE SDO BITS
+    run_sequence $tone $level 520n
 
     foreach {name value} [selftest_figures $env(SIGNOFF_DIR) [expr {$env(SIGNOFF_VDDL) / 2.0}]] {
         puts [format "%s = %.4g" $name $value]
