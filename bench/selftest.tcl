@@ -59,11 +59,14 @@ vten tens 0 pwl(0 0 12n 0 12.05n {vddl})}
 vrst rsts 0 0
 vten tens 0 0}
     }
+    # The clock is a sine that crosses vddl/2 where a 50 ps pulse edge did. It
+    # sets no breakpoints, and the trapezoidal transient stalled at the start
+    # of a pulse's falling edge. Only the controller's input bridge sees clk.
     return [string map [list @CONTROLS@ $controls @EMF@ [format %.6g [expr {2 * $vinc}]] @TONE@ $tone] {
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 iiref vcc iref 100u
-vclk clks 0 pulse(0 {vddl} 1n 50p 50p 2.45n 5n)
+vclk clks 0 sin({vddl/2} {vddl/2} 200e6 0 0 -73.8)
 rclk clks clk 50
 @CONTROLS@
 rrst rsts rst_n 50
