@@ -9,6 +9,6 @@ What we found:
 - It comes in the first Newton iterations of the operating point, from ngspice's initial junction guess. With itl1=1 it is still printed before gmin stepping starts, and with noopiter it moves into the gmin stepping. It is not a bias state of the circuit. The NaN lives in an early Newton iterate, and the converged operating point has finite thermal nodes (XQK1 sits 0.2 K above ambient in test mode).
 - ngspice's limiter for the thermal node zeroes only the first NaN and then prints this notice once a process. The direct solve fails, and dynamic gmin stepping converges. For the whole circuit this costs the operating point 689 iterations against 465 with self-heating off (sp deck at typ, 3 s).
 
-Neither the bench nor an option removes it. noopiter leaves it in place. A nodeset on the thermal nodes would name internal nodes of the cells, which are being redesigned. The operating point still converges at every corner, so we leave it and keep this note.
+Neither the bench nor an option removes it. noopiter, gmin=1e-11 and rshunt=1e12 each leave it in place (kobra_bias deck at typ). A nodeset on the thermal nodes would name internal nodes of the cells, which are being redesigned. The operating point still converges at every corner, so we leave it and keep this note.
 
 The runs were operating points of the sp deck and of a kobra_bias deck at typ, with the kit's HBT models (schematic).
