@@ -54,6 +54,7 @@ Both versions give the same code and figures at typ and fast_cold (selftest benc
 | fast_cold | before | 18 | 12.37 | -0.8671 | 0.8787 | 15.3 |
 | fast_cold | after | 18 | 12.37 | -0.8671 | 0.8787 | 5.4 |
 | slow_cold | after | 14 | 11.34 | -0.2511 | 0.0934 | 5.6 |
+| slow_hot | after | 11 | 9.461 | -0.2924 | 0.2894 | 5.5 |
 
 The CPU minutes were measured on the shared 8-core machine with other runs going, so they read above an idle machine's. The sequence deck at typ now takes 26107 time points with none rejected and 92988 Newton iterations. done rises at 476.2 ns, as before, and sdo_code reads 14 from the five clock edges up to 501 ns, 19 ns ahead of the end of the run.
 

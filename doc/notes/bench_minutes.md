@@ -1,0 +1,34 @@
+# CPU time of the benches and their time-outs
+
+signoff stops a run after 30 minutes unless its bench sets `minutes`. We give a bench its own time-out when its longest run, taken twice as slow as we measured it, would use more than half of the default. A loaded or 2-core machine runs a bench about twice as slow as an idle one, so the time-out is at least four times the longest run.
+
+We measured each bench at typ, fast_cold and slow_cold, one signoff run at a time (`signoff sim ... -j 1`, schematic). The machine is shared, so up to one other run of ours and the other designers' runs were going, and the figures read above an idle machine's. detector and comparator ran one nominal run a corner (`--samples 0`).
+
+| Bench | typ | fast_cold | slow_cold | Runs in a CI run |
+|---|---|---|---|---|
+| sp | 0.08 | 0.11 | 0.08 | 4 corners |
+| whole | 3.07 | 3.50 | 3.60 | 4 corners and the planted cell fault at typ |
+| swing | 10.4 | 15.0 | 11.2 | 4 corners and fast_cold at 85 C |
+| bias | 0.22 | 0.19 | 0.23 | 4 corners |
+| selftest | 5.01 | 5.36 | 5.57 | 4 corners |
+| detector | 1.72 | 1.98 | 3.17 | 20 mismatch samples at typ |
+| comparator | 0.26 | 0.19 | 0.23 | 20 mismatch samples at typ |
+| noise | 0.07 | 0.07 | 0.07 | typ |
+| powerup | 0.64 | 0.55 | 0.55 | 4 corners |
+
+All figures are CPU minutes. Each swing figure covers two runs, the corner and the same corner at 85 C, so a swing run takes 5.2 to 7.5 minutes. The powerup run at slow_cold and the swing runs exit 1 after a full run, because rows on the pending list miss there.
+
+## Time-outs
+
+| Bench | Longest run | minutes |
+|---|---|---|
+| whole | 3.6 at slow_cold | 15 |
+| swing | 7.5 at fast_cold | 40 |
+| selftest | 18.0 for `make selftest TONE=20G LEVEL=-35` at typ, 5.6 at 5 GHz | 80 |
+| detector | 3.2 at slow_cold | 15 |
+
+The selftest time-out is set by the highest tone that `make selftest` accepts, whose run takes 3.6 times the CPU of the 5 GHz run. The other benches stay on the default of 30 minutes, with their longest run under 1 minute.
+
+## CI run
+
+A CI run adds up to about 115 CPU minutes against the budget of 150, taking slow_hot as the slowest measured corner of each bench except selftest, which we ran there in 5.5 minutes. detector's 20 samples (about 34 minutes) and the five swing runs (33 minutes) are now the largest shares, and selftest takes about 22 minutes for its four corners, where the 13.7 and 15.3 minutes measured before at typ and fast_cold would make about 58.
