@@ -59,11 +59,14 @@ vten tens 0 pwl(0 0 12n 0 12.05n {vddl})}
 vrst rsts 0 0
 vten tens 0 0}
     }
+    # The clock is a sine that crosses vddl/2 where a 50 ps pulse edge did. It
+    # sets no breakpoints, and the trapezoidal transient stalled at the start
+    # of a pulse's falling edge. Only the controller's input bridge sees clk.
     return [string map [list @CONTROLS@ $controls @EMF@ [format %.6g [expr {2 * $vinc}]] @TONE@ $tone] {
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 iiref vcc iref 100u
-vclk clks 0 pulse(0 {vddl} 1n 50p 50p 2.45n 5n)
+vclk clks 0 sin({vddl/2} {vddl/2} 200e6 0 0 -73.8)
 rclk clks clk 50
 @CONTROLS@
 rrst rsts rst_n 50
@@ -77,6 +80,58 @@ lbout vcc rfout 10u
 cbout rfout pl 10n
 vload pl 0 dc 0 ac 0 portnum 2 z0 50
 }]
+}
+
+# The tone sets the step, ten points a period and never more than 20 ps, so
+# the tone's integration error stays the same at every frequency. Trapezoidal
+# integration holds the tone's amplitude at that step, where gear would damp it
+# unless given twice the points. xtrtol puts back the usual truncation
+# tolerance of 7, which ngspice lowers to 1 whenever XSPICE bridges are present.
+proc transient_step {tone} {
+    if {![string is double -strict $tone] || $tone <= 0} {
+        error "tone $tone is not a frequency"
+    }
+    return [expr {min(20e-12, 0.1 / $tone)}]
+}
+
+# The transient has stalled with a timestep too small at one clock edge on one
+# step and run through on a step 4% shorter, which moves every time point.
+# Two shorter steps are tried before the bench fails.
+proc transient_steps {tone} {
+    set step [transient_step $tone]
+    return [lmap factor {1.0 0.96 0.92} {format %.4g [expr {$factor * $step}]}]
+}
+
+proc transient_control {step stop} {
+    return [string map [list @STEP@ $step @STOP@ $stop] {
+.option method=trap
+.save v(clk) v(sdo) v(done)
+.control
+set xtrtol=7
+tran @STEP@ @STOP@ 0 @STEP@
+rusage totiter accept rejected time
+wrdata selftest_tran.txt v(clk) v(sdo) v(done)
+.endc}]
+}
+
+# The log of a stalled attempt is kept under its step
+proc run_sequence {tone level stop} {
+    global env
+    foreach step [transient_steps $tone] {
+        write_deck selftest_tran "KOBRA self-test sequence" "[fixture $tone $level 1][transient_control $step $stop]"
+        if {![catch {run_deck selftest_tran} message]} {
+            return $step
+        }
+        set log [file join $env(SIGNOFF_DIR) selftest_tran.log]
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+        if {![string match "*Timestep too small*" $text]} {
+            error $message
+        }
+        file rename -force $log [file join $env(SIGNOFF_DIR) selftest_tran_$step.log]
+    }
+    error "the sequence stalls on every step of [transient_steps $tone]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "selftest.tcl"} {
@@ -94,14 +149,8 @@ wrdata selftest_sp.txt s_1_1 s_2_1
 .endc"
     run_deck selftest_sp
 
-    # FULL SEQUENCE: RESET, TEST_EN AT 12 NS, 97 CYCLES
-    write_deck selftest_tran "KOBRA self-test sequence" "[fixture $tone $level 1]
-.save v(clk) v(sdo) v(done)
-.control
-tran 20p 510n 0 20p
-wrdata selftest_tran.txt v(clk) v(sdo) v(done)
-.endc"
-    run_deck selftest_tran
+    # FULL SEQUENCE: RESET, TEST_EN AT 12 NS, UP TO 99 CYCLES AND THE FIVE SDO BITS
+    run_sequence $tone $level 520n
 
     foreach {name value} [selftest_figures $env(SIGNOFF_DIR) [expr {$env(SIGNOFF_VDDL) / 2.0}]] {
         puts [format "%s = %.4g" $name $value]
