@@ -1,4 +1,5 @@
 KOBRA detector chain: taps, both detectors, DAC and replica into the preamp, one bit trial
+.include $ROOT/spice/kobra_core.spice
 .param gain_db=11
 .param level=-35 tone=5e9
 .param vinc={sqrt(2*50*1e-3*pow(10, level/10))}
@@ -11,25 +12,15 @@ vddl vddls 0 {vddl}
 rddl vddls vddl 0.2
 
 * BIAS
-* kobra_bias with test_en high, its vb0, vb1 and vb2 loaded by the bias paths
-* of the four gain cells (Rb, Q0 and Re, then the two cascodes)
+* kobra_bias with test_en high, vb0 loaded by the four gain cells with their
+* outputs at vcc, each Le shorted and the base returns grounded
 iiref vcc iref 100u
 vten tens 0 {vddl}
 rten tens test_en 200
 xbias iref vcc vddl 0 test_en vb0 vb1 vb2 vbdet ibgs_i ibgs_o ibpre vrefl kobra_bias
-.subckt cellbias vb0 vb1 vb2 vcc gnd
-xrb vb0 b0 gnd rppd w=1e-6 l=7.5e-6 b=0 m=1
-xq0 c0 b0 e0 gnd npn13G2 Nx=5
-xre e0 gnd gnd rsil w=8e-6 l=21.6e-6 b=0 m=1
-xrf1 vb1 b1 gnd rppd w=1e-6 l=3.58e-6 b=0 m=1
-xq1 c1 b1 c0 gnd npn13G2 Nx=5
-xrf2 vb2 b2 gnd rppd w=1e-6 l=3.58e-6 b=0 m=1
-xq2 vcc b2 c1 gnd npn13G2 Nx=5
-.ends
-xcell1 vb0 vb1 vb2 vcc 0 cellbias
-xcell2 vb0 vb1 vb2 vcc 0 cellbias
-xcell3 vb0 vb1 vb2 vcc 0 cellbias
-xcell4 vb0 vb1 vb2 vcc 0 cellbias
+xcore 0 0 0 0 vcc vcc vcc vcc vb0
++ c0_1 c0_1 c1_1 c1_1 0 0 c0_2 c0_2 c1_2 c1_2 0 0
++ c0_3 c0_3 c1_3 c1_3 0 0 c0_4 c0_4 c1_4 c1_4 0 0 0 kobra_core
 
 * INPUT PORT: -35 dBm from 50 ohm into the amplifier's 50 ohm rppd termination
 vin src 0 dc 0 sin(0 {2*vinc} {tone})
@@ -71,12 +62,12 @@ razd azds az_det 200
 vazc azcs 0 pwl(0 {vddl} {t0+30n} {vddl} {t0+30.1n} 0)
 razc azcs az_cmp 200
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .save v(rfin) v(rfout) v(pap) v(pan) v(pbp) v(pbn) v(ap) v(an) v(bp) v(bn)
 + v(xdeti.sqp) v(xdeti.sqn) v(xdeto.sqp) v(xdeto.sqn) v(vcc)
 .control
 set num_threads=1
-tran 2p 100n 0 5p
+tran 2p 100n 0 10p
 let pa = v(pap) - v(pan)
 let pb = v(pbp) - v(pbn)
 let pacm = (v(pap) + v(pan)) / 2

@@ -48,14 +48,16 @@ foreach lbr $returns {
     set tag [expr {$lbr eq "1e-15" ? "0" : [string map {p pH} $lbr]}]
 
     # EDGES ON RFIN AND VCC
-    set supply [format "vcc vcc 0 pwl(0 {vdd} %g {vdd} %g {vdd+%g})" $supply_edge [expr {$supply_edge + 1e-12}] $kick]
+    # The supply edge takes 5 ps, because a 1 ps edge stalls the bias
+    # generator's HBTs at fast_cold.
+    set supply [format "vcc vcc 0 pwl(0 {vdd} %g {vdd} %g {vdd+%g})" $supply_edge [expr {$supply_edge + 5e-12}] $kick]
     set input [format "vrf src 0 pwl(0 0 %g 0 %g %g)\nrsrc src p1 50" $input_edge [expr {$input_edge + 1e-12}] [expr {2 * $kick}]]
     set saves [join [lmap net $nets {format "v(xdut.%s)" $net}] " "]
     write_deck kick_tran_$tag "KOBRA kick with Lbr $lbr" "[fixture $lbr $supply $input]
 rload p2 0 50
 .save v(rfout) $saves
 .control
-tran 0.2p $stop 0 0.2p
+tran 0.5p $stop 0 0.5p
 set wr_singlescale
 set wr_vecnames
 wrdata kick_tran_$tag.txt v(rfout) $saves

@@ -9,9 +9,9 @@ xcore i1 i2 i3 i4 o1 o2 o3 o4 vb0
 + c0_1 e1_1 c1_1 e2_1 r1_1 r2_1 c0_2 e1_2 c1_2 e2_2 r1_2 r2_2 c0_3 e1_3 c1_3 e2_3 r1_3 r2_3 c0_4 e1_4 c1_4 e2_4 r1_4 r2_4 gnd kobra_core
 
 * TERMINATIONS
-* The input termination is 55 ohm, because the Rb feeds and the input tap load
-* the line at 5 GHz. It centres 20 log(1 + S11) there at typ.
-xrti iend gnd gnd rppd w=10e-6 l=1.85e-6 m=1 b=0
+* The input termination is about 52 ohm, because the Rb feeds and the input
+* tap load the line at 5 GHz. It centres 20 log(1 + S11) there at typ.
+xrti iend gnd gnd rppd w=10e-6 l=1.72e-6 m=1 b=0
 xrto oback oend gnd rppd w=10e-6 l=1.65e-6 m=1 b=0
 * Ct 8 pF keeps S22 at 1 GHz near -14 dB at fast_cold, where cap_cmim is low
 xct vcc oback cap_cmim w=74e-6 l=74e-6 m=1

@@ -54,12 +54,13 @@ C {lab_pin.sym} 520 -80 0 0 {name=l18 lab=gnd}
 T {Nx=2 follower at 1.2 mA: 36 ohm with its
 emitter resistance, against about 0.5 pF
 of coupling capacitors and bases at 5 GHz} 560 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 70 0 0 {name=Rcf w=2e-6 l=2.67e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 70 0 0 {name=Rcf w=2e-6 l=3.47e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 40 0 0 {name=l19 lab=vcc}
 C {lab_pin.sym} 500 100 0 0 {name=l20 lab=cf}
-T {Rcf = 0.22 Ref with the base at 0.82 vcc:
-the drop tracks vcc, so Vce is 1.22 Vbe
-(0.9 to 1.2 V) at any supply} 560 30 0 0 0.2 0.2 {}
+T {Rcf = 0.28 Ref with the base at 0.82 vcc:
+Vce is 1.28 Vbe less 0.05 vcc, about 1.0 V,
+so a full-swing 2 GHz output at the tap
+leaves it under 1.5 V} 560 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 220 0 0 {name=Ccf model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 190 0 0 {name=l21 lab=cf}
 C {lab_pin.sym} 500 250 0 0 {name=l22 lab=gnd}
