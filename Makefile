@@ -12,7 +12,7 @@ LEVELS := $(wildcard spice/*.spice)
 
 .PHONY: all netlists build
 all: build
-build: netlists rtl build/bench/lv_top.inc build/bench/hbt_top.inc
+build: netlists rtl core build/bench/lv_top.inc build/bench/hbt_top.inc
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,28 @@ build/bench/%_top.inc: bench/devnodes.tcl $(NETLISTS) $(LEVELS)
 	mv $@.tmp $@
 
 -include mk/*.mk
+
+# CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: core pex
+core: build/layout/kobra_core.gds build/layout/kobra_core.spice
+
+build/layout/npn13g2_nx%.gds: layout/kit_gds.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/kit_gds.py npn $* $@
+
+# Magic exits 0 after a failed Tcl command, so the GDS is checked for
+build/layout/kobra_core.gds: layout/kobra_core.tcl layout/kit_gds.py build/layout/npn13g2_nx1.gds build/layout/npn13g2_nx3.gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kobra_core.tcl > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/kit_gds.py extblock $@
+
+# the core's view for LVS and for schematic runs carries its gain cell
+build/layout/kobra_core.spice: build/xschem/kobra_cell.spice spice/kobra_core.spice
+	@mkdir -p build/layout
+	cat $^ > $@
 
 # RUNS
 CONFIG := signoff/kobra.toml

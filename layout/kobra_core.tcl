@@ -1,0 +1,228 @@
+# DEVICES
+# Sizes in um as in the kobra_cell schematic, npn13G2 by emitter count
+set pitch 90.0
+set cell_width 76.0
+set cell_height 97.0
+
+array set npn_emitters {Q0 3 Q1 3 Q2 3 D0 1 D1 1 D2 1}
+array set npn_origin {
+    Q0 {58 22}  Q1 {58 44}  Q2 {58 66}
+    D0 {46 26}  D1 {46 36}  D2 {46 48}
+}
+
+# name, kit device, parameters, lower-left corner
+set passives {
+    Re  rppd     {w 40 l 0.5 bar 0 guard 0}     {26 2}
+    Rb  rppd     {w 1 l 15.2 bar 0 guard 0}     {22.5 6}
+    Rbs rsil     {w 4 l 1.58 bar 0 guard 0}     {17 6}
+    Rs1 rppd     {w 4 l 0.655 bar 0 guard 0}    {38.6 52.5}
+    Rs2 rppd     {w 4 l 0.655 bar 0 guard 0}    {44 60}
+    R1  rppd     {w 1 l 4.76 bar 0 guard 0}     {50 33}
+    R2  rppd     {w 1 l 3.02 bar 0 guard 0}     {43.5 53}
+    R3  rppd     {w 1 l 3.02 bar 0 guard 0}     {52 68}
+    Ce  cap_cmim {w 4 l 4}                      {68 8}
+    Cb  cap_cmim {w 12.5 l 12.5}                {0 3}
+    Cd1 cap_cmim {w 36 l 36 wmax 36 lmax 36}    {0 59.5}
+    Cd2 cap_cmim {w 2.6 l 2.6}                  {49 58}
+    Cby cap_cmim {w 36 l 36 wmax 36 lmax 36}    {0 19}
+}
+
+set build build/layout
+
+# HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# a via stack centred on x y
+set via_count 0
+proc stack {bottom top x y {cuts 2}} {
+    global via_count
+    set name via[incr via_count]
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::via $name metalbot $bottom metaltop $top nxcuts $cuts nycuts $cuts
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
+    select clear
+}
+
+# SETUP
+snap internal
+gds readonly true
+foreach emitters {1 3} {
+    gds read [file join $build npn13g2_nx$emitters.gds]
+}
+
+# GAIN CELL
+load kobra_cell -silent
+
+foreach name [array names npn_emitters] {
+    lassign $npn_origin($name) x y
+    box 0um 0um 0um 0um
+    getcell npn13G2_nx$npn_emitters($name) child 0 0 parent ${x}um ${y}um
+    select cell npn13G2_nx$npn_emitters($name)_0
+    identify $name
+    select clear
+}
+
+foreach {name device parameters corner} $passives {
+    lassign $corner x y
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$device $name {*}$parameters
+    select clear
+}
+
+# substrate tie and ground rail
+rect psc 1 0.45 75 0.75
+rect psd 0.93 0.38 75.07 0.82
+rect metal1 0.5 0.2 75.5 1.0
+foreach x {5 20 35 50 65} {
+    stack metal1 metal2 $x 0.6 1
+}
+rect metal2 0 0 $cell_width 2.2
+
+# base bias rail
+rect metal3 0 4.2 $cell_width 5.0
+
+# Q0 emitter, Re and Ce
+rect metal2 57.5 3.0 62.2 21.5
+rect metal2 62.0 9.7 66.3 10.3
+stack metal2 metal6 66 10
+rect metal6 66 9.5 69.5 11.5
+rect metal5 70 0.3 72 9
+stack metal2 metal5 71 1.1
+
+# Q0 base, Cb, Rbs and Rb
+rect metal5 13 5.5 16 6.8
+stack metal2 metal5 15.3 6.15 1
+rect metal2 15.0 6.005 18 6.295
+stack metal2 metal3 23 6.2 1
+rect metal3 22.7 4.2 23.3 6.5
+rect metal2 17.07 7.985 26.6 8.275
+rect metal2 26.0 7.985 26.6 22.06
+rect metal2 22.57 21.69 26.6 22.06
+rect metal2 26.0 20.5 53.6 21.1
+stack metal1 metal2 53.2 20.8 1
+rect metal1 52.9 20.74 57.3 20.98
+
+# Q0 collector and Q1 emitter
+rect metal1 62.6 23.02 70.35 23.46
+rect metal1 69.65 23.02 70.35 28.3
+stack metal1 metal7 70 28
+rect metal2 62.6 43.3 70.3 44.7
+rect metal2 69.7 35.7 70.3 44.7
+stack metal2 metal7 70 36
+
+# Q1 collector and Q2 emitter
+rect metal1 62.6 45.02 70.35 45.46
+rect metal1 69.65 45.02 70.35 50.3
+stack metal1 metal7 70 50
+rect metal2 62.6 65.3 70.3 66.7
+rect metal2 69.7 57.7 70.3 66.7
+stack metal2 metal7 70 58
+
+# Q2 collector and R3
+rect metal1 59.65 67.02 60.35 74.3
+stack metal1 metal7 60 74
+rect metal2 52.07 71.51 60.3 71.88
+rect metal2 59.7 71.51 60.3 74.3
+
+# D0 to ground, D0 to D1
+rect metal1 44.3 24.74 45.1 27.25
+rect metal1 43.6 24.74 45.1 29.25
+stack metal1 metal2 43.9 29.0 1
+rect metal2 43.6 28.7 44.2 36.5
+rect metal2 43.6 35.3 45.5 36.7
+stack metal2 metal4 46 26
+stack metal2 metal4 46 1.1
+rect metal4 45.7 0.8 46.3 26
+
+# D1 and R1
+rect metal1 46.9 33.0 47.7 39.25
+rect metal1 46.9 33.0 50.5 33.4
+
+# Q1 base, Cby, D2, R1 and Rs1
+rect metal1 52.9 42.74 57.3 42.98
+stack metal1 metal2 53.2 42.86 1
+rect metal2 39.0 42.56 53.5 43.16
+rect metal5 36 42 39.9 43.7
+stack metal2 metal5 39.2 42.86
+rect metal2 45.5 42.56 46.5 47.5
+rect metal2 50.2 38.25 50.8 43.16
+rect metal2 39.0 42.56 39.6 52.8
+
+# D2 and Cby top plate
+rect metal1 44.3 44.74 45.1 49.25
+stack metal1 metal6 41.5 47
+rect metal6 36 46 41.5 48
+rect metal1 41.2 46.7 44.5 47.3
+rect metal1 43.6 49.0 45.1 53.3
+
+# Rs1 and Cd1 top plate
+rect metal2 40.3 53.7 40.9 57.8
+stack metal2 metal6 40.6 57.5
+rect metal6 35 58 42.53 61.5
+
+# Q2 base, R2, R3 and Rs2
+rect metal2 42.9 56.51 44.43 56.88
+rect metal2 42.9 56.51 43.5 65.16
+rect metal2 42.9 61.145 44.5 61.515
+rect metal2 42.9 64.56 53.5 65.16
+stack metal1 metal2 53.2 64.86 1
+rect metal1 52.9 64.74 57.3 64.98
+rect metal2 52.2 64.56 52.8 68.3
+
+# Rs2 and Cd2
+rect metal2 47.2 56.2 47.8 60.375
+stack metal2 metal6 47.5 56.5
+rect metal6 45.57 56 52 58.8
+
+# base return pins
+rect metal5 50 61 52 79.5
+stack metal5 metal7 51 79
+rect metal5 36 79 41 81
+stack metal5 metal7 40.5 80
+
+# input pin on the Cb top plate
+stack metal6 metal7 6.85 9.85
+
+# CORE
+load kobra_core -silent
+set right [expr {3 * $pitch + $cell_width}]
+for {set k 1} {$k <= 4} {incr k} {
+    set x0 [expr {($k - 1) * $pitch}]
+    box ${x0}um 0um ${x0}um 0um
+    getcell kobra_cell child 0 0 parent ${x0}um 0um
+    select cell kobra_cell_0
+    identify cell$k
+    select clear
+}
+rect metal2 0 0 $right 2.2
+rect metal3 0 4.2 $right 5.0
+
+# PINS
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+pin gnd metal2 0 0 2 2.2
+pin vb0 metal3 0 4.2 2 5.0
+foreach {net x y} {c0 70 28 e1 70 36 c1 70 50 e2 70 58 r1 40.5 80 r2 51 79} {
+    for {set k 1} {$k <= 4} {incr k} {
+        set x0 [expr {($k - 1) * $pitch + $x}]
+        pin ${net}_$k metal7 [expr {$x0 - 1.93}] [expr {$y - 1.93}] [expr {$x0 + 1.93}] [expr {$y + 1.93}]
+    }
+}
+for {set k 1} {$k <= 4} {incr k} {
+    set x0 [expr {($k - 1) * $pitch}]
+    pin i$k metal7 [expr {$x0 + 4.92}] 0 [expr {$x0 + 8.78}] 11.78
+    pin o$k metal7 [expr {$x0 + 58.07}] 72.07 [expr {$x0 + 61.93}] $cell_height
+}
+
+# OUTPUT
+gds write [file join $build kobra_core.gds]
+quit -noprompt
