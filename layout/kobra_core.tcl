@@ -11,6 +11,8 @@ array set npn_origin {
 }
 
 # name, kit device, parameters, lower-left corner
+# Magic's cap_cmim stops at 30 um unless wmax and lmax are raised, so Cd1 and
+# Cby carry their own limits.
 set passives {
     Re  rppd     {w 40 l 0.5 bar 0 guard 0}     {26 2}
     Rb  rppd     {w 1 l 15.2 bar 0 guard 0}     {22.5 6}
