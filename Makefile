@@ -52,6 +52,15 @@ build/layout/kobra_core.spice: build/xschem/kobra_cell.spice spice/kobra_core.sp
 	@mkdir -p build/layout
 	cat $^ > $@
 
+# S-parameters of the core between the lumped lines at typ, schematic and extracted
+CORE_SIM := signoff sim signoff/core.toml core --corner typ
+pex: core
+	signoff extract signoff/core.toml kobra_core
+	@set -o pipefail; \
+	schematic=$$($(CORE_SIM) --schematic | grep '^core typ: ' | sed 's/^core typ: //') && \
+	extracted=$$($(CORE_SIM) | grep '^core typ: ' | sed 's/^core typ: //') && \
+	printf '%s\n%s\n' "$$schematic" "$$extracted" | tclsh bench/side_by_side.tcl
+
 # RUNS
 CONFIG := signoff/kobra.toml
 SIM := signoff sim $(CONFIG)
