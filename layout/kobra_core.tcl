@@ -15,15 +15,15 @@ array set npn_origin {
 # Cby carry their own limits.
 set passives {
     Re  rppd     {w 40 l 0.5 bar 0 guard 0}     {26 2}
-    Rb  rppd     {w 1 l 15.2 bar 0 guard 0}     {22.5 6}
-    Rbs rsil     {w 4 l 1.58 bar 0 guard 0}     {17 6}
+    Rb  rppd     {w 1 l 15.2 bar 0 guard 0}     {51 5.5}
+    Rbs rsil     {w 4 l 1.58 bar 0 guard 0}     {53 13}
     Rs1 rppd     {w 4 l 0.655 bar 0 guard 0}    {38.6 52.5}
     Rs2 rppd     {w 4 l 0.655 bar 0 guard 0}    {44 60}
     R1  rppd     {w 1 l 4.76 bar 0 guard 0}     {50 33}
     R2  rppd     {w 1 l 3.02 bar 0 guard 0}     {43.5 53}
     R3  rppd     {w 1 l 3.02 bar 0 guard 0}     {52 68}
     Ce  cap_cmim {w 4 l 4}                      {68 8}
-    Cb  cap_cmim {w 12.5 l 12.5}                {0 3}
+    Cb  cap_cmim {w 12.5 l 12.5}                {37.5 5}
     Cd1 cap_cmim {w 36 l 36 wmax 36 lmax 36}    {0 59.5}
     Cd2 cap_cmim {w 2.6 l 2.6}                  {49 58}
     Cby cap_cmim {w 36 l 36 wmax 36 lmax 36}    {0 19}
@@ -97,37 +97,35 @@ rect metal5 70 0.3 72 9
 stack metal2 metal5 71 1.1
 
 # Q0 base, Cb, Rbs and Rb
-rect metal5 13 5.5 16 6.8
-stack metal2 metal5 15.3 6.15 1
-rect metal2 15.0 6.005 18 6.295
-stack metal2 metal3 23 6.2 1
-rect metal3 22.7 4.2 23.3 6.5
-rect metal2 17.07 7.985 26.6 8.275
-rect metal2 26.0 7.985 26.6 22.06
-rect metal2 22.57 21.69 26.6 22.06
-rect metal2 26.0 20.5 53.6 21.1
+rect metal5 50.5 12.5 53 13.8
+stack metal2 metal5 52.6 13.15 1
+rect metal2 52.3 13.005 53.5 13.295
+rect metal2 53.07 14.985 53.67 21.1
+rect metal2 51.07 20.5 53.67 21.56
 stack metal1 metal2 53.2 20.8 1
 rect metal1 52.9 20.74 57.3 20.98
+stack metal2 metal3 51.5 5.69 1
+rect metal3 51.2 4.2 51.8 6.0
 
 # Q0 collector and Q1 emitter
 rect metal1 62.6 23.02 70.35 23.46
 rect metal1 69.65 23.02 70.35 28.3
-stack metal1 metal7 70 28
+stack metal1 metal7 70 28 1
 rect metal2 62.6 43.3 70.3 44.7
 rect metal2 69.7 35.7 70.3 44.7
-stack metal2 metal7 70 36
+stack metal2 metal7 70 36 1
 
 # Q1 collector and Q2 emitter
 rect metal1 62.6 45.02 70.35 45.46
 rect metal1 69.65 45.02 70.35 50.3
-stack metal1 metal7 70 50
+stack metal1 metal7 70 50 1
 rect metal2 62.6 65.3 70.3 66.7
 rect metal2 69.7 57.7 70.3 66.7
-stack metal2 metal7 70 58
+stack metal2 metal7 70 58 1
 
 # Q2 collector and R3
 rect metal1 59.65 67.02 60.35 74.3
-stack metal1 metal7 60 74
+stack metal1 metal7 60 74 1
 rect metal2 52.07 71.51 60.3 71.88
 rect metal2 59.7 71.51 60.3 74.3
 
@@ -183,12 +181,12 @@ rect metal6 45.57 56 52 58.8
 
 # base return pins
 rect metal5 50 61 52 79.5
-stack metal5 metal7 51 79
+stack metal5 metal7 51 79 1
 rect metal5 36 79 41 81
-stack metal5 metal7 40.5 80
+stack metal5 metal7 40.5 80 1
 
 # input pin on the Cb top plate
-stack metal6 metal7 6.85 9.85
+stack metal6 metal7 44.35 11.85
 
 # CORE
 load kobra_core -silent
@@ -216,13 +214,13 @@ pin vb0 metal3 0 4.2 2 5.0
 foreach {net x y} {c0 70 28 e1 70 36 c1 70 50 e2 70 58 r1 40.5 80 r2 51 79} {
     for {set k 1} {$k <= 4} {incr k} {
         set x0 [expr {($k - 1) * $pitch + $x}]
-        pin ${net}_$k metal7 [expr {$x0 - 1.93}] [expr {$y - 1.93}] [expr {$x0 + 1.93}] [expr {$y + 1.93}]
+        pin ${net}_$k metal7 [expr {$x0 - 1.1}] [expr {$y - 1.1}] [expr {$x0 + 1.1}] [expr {$y + 1.1}]
     }
 }
 for {set k 1} {$k <= 4} {incr k} {
     set x0 [expr {($k - 1) * $pitch}]
-    pin i$k metal7 [expr {$x0 + 4.92}] 0 [expr {$x0 + 8.78}] 11.78
-    pin o$k metal7 [expr {$x0 + 58.07}] 72.07 [expr {$x0 + 61.93}] $cell_height
+    pin i$k metal7 [expr {$x0 + 42.42}] 0 [expr {$x0 + 46.28}] 13.78
+    pin o$k metal7 [expr {$x0 + 58.9}] 72.9 [expr {$x0 + 61.1}] $cell_height
 }
 
 # OUTPUT
