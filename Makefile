@@ -23,9 +23,12 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 # device lists for lv_vmax_v and vce_max_v, from the netlists
-build/bench/%_top.inc: bench/devnodes.tcl $(NETLISTS) $(LEVELS)
+# The benches simulate the extracted core, so its netlist comes after the
+# levels and stands in for the schematic kobra_core.
+EXTRACTED := build/extracted/kobra_core.spice
+build/bench/%_top.inc: bench/devnodes.tcl $(NETLISTS) $(LEVELS) $(EXTRACTED)
 	@mkdir -p build/bench
-	tclsh bench/devnodes.tcl $* "$(TOP_LINE)" $(NETLISTS) $(LEVELS) $(STDCELLS) > $@.tmp
+	tclsh bench/devnodes.tcl $* "$(TOP_LINE)" $(NETLISTS) $(LEVELS) $(EXTRACTED) $(STDCELLS) > $@.tmp
 	mv $@.tmp $@
 
 -include mk/*.mk
@@ -51,6 +54,9 @@ build/layout/kobra_core.gds: layout/kobra_core.tcl layout/kit_gds.py build/layou
 build/layout/kobra_core.spice: build/xschem/kobra_cell.spice spice/kobra_core.spice
 	@mkdir -p build/layout
 	cat $^ > $@
+
+$(EXTRACTED): build/layout/kobra_core.gds build/layout/kobra_core.spice
+	signoff extract signoff/core.toml kobra_core
 
 # S-parameters of the core between the lumped lines at typ, schematic and extracted
 CORE_SIM := signoff sim signoff/core.toml core --corner typ

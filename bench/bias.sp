@@ -1,6 +1,5 @@
 KOBRA bias loop, gain-cell current after a 10 percent step of iref
 .include $ROOT/spice/kobra_lines.spice
-.include $ROOT/spice/kobra_core.spice
 .include $ROOT/spice/kobra_ctrl.spice
 .include $ROOT/spice/kobra_top.spice
 
@@ -24,12 +23,13 @@ lbout vcc rfout 10u
 cbout rfout pl 10n
 rload pl 0 50
 
-.save v(xdut.xcore.x1.e0)
+* emitter of Q0 of cell 1, as the extracted core names it
+.save v(xdut.xcore.x1_e0)
 .control
 set num_threads=1
 tran 10p 40n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata bias.txt v(xdut.xcore.x1.e0)
+wrdata bias.txt v(xdut.xcore.x1_e0)
 .endc
 .end

@@ -1,6 +1,5 @@
 KOBRA noise figure at 20 GHz, test mode off
 .include $ROOT/spice/kobra_lines.spice
-.include $ROOT/spice/kobra_core.spice
 .include $ROOT/spice/kobra_ctrl.spice
 .include $ROOT/spice/kobra_top.spice
 

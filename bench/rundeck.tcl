@@ -2,7 +2,7 @@
 # then the bench's own lines, run in the run folder by ngspice.
 
 proc levels {} {
-    return [lmap name {kobra_lines kobra_core kobra_ctrl kobra_top} {
+    return [lmap name {kobra_lines kobra_ctrl kobra_top} {
         file join [pwd] spice $name.spice
     }]
 }

@@ -1,6 +1,5 @@
 KOBRA S-parameters through the bench bias tees
 .include $ROOT/spice/kobra_lines.spice
-.include $ROOT/spice/kobra_core.spice
 .include $ROOT/spice/kobra_ctrl.spice
 .include $ROOT/spice/kobra_top.spice
 

@@ -15,7 +15,8 @@ proc stack_lines {cells} {
     }
     set out {}
     for {set k 1} {$k <= $cells} {incr k} {
-        set e0 "v(xdut.xcore.x$k.e0)"
+        # Q0's emitter as the extracted core names it
+        set e0 "v(xdut.xcore.x${k}_e0)"
         lappend out \
             "let sum_$k = vecmax(v(xdut.o$k) - $e0)" \
             "let q0_$k = vecmax(v(xdut.c0_$k) - $e0)" \
@@ -60,7 +61,7 @@ proc dc_lines {cells} {
     set out {}
     for {set k 1} {$k <= $cells} {incr k} {
         lappend out \
-            "let dc0_$k = v(xdut.c0_$k)\[0\] - v(xdut.xcore.x$k.e0)\[0\]" \
+            "let dc0_$k = v(xdut.c0_$k)\[0\] - v(xdut.xcore.x${k}_e0)\[0\]" \
             "let dc1_$k = v(xdut.c1_$k)\[0\] - v(xdut.e1_$k)\[0\]" \
             "let dc2_$k = v(xdut.o$k)\[0\] - v(xdut.e2_$k)\[0\]"
         foreach name {dc0 dc1 dc2} {

@@ -1,6 +1,5 @@
 KOBRA whole circuit, 10 GHz tone with test mode off, then a test_en toggle
 .include $ROOT/spice/kobra_lines.spice
-.include $ROOT/spice/kobra_core.spice
 .include $ROOT/spice/kobra_ctrl.spice
 .include $ROOT/spice/kobra_top.spice
 .param prf_dbm=-25

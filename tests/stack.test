@@ -34,7 +34,7 @@ test stack-4 {a garbled value fails} -body {
 test stack-5 {lines measure every cell} {
     set lines [stack_lines 4]
     list [llength $lines] [lindex $lines 0] [lindex $lines end]
-} {32 {let sum_1 = vecmax(v(xdut.o1) - v(xdut.xcore.x1.e0))} {echo "q2_4 = $&q2_4"}}
+} {32 {let sum_1 = vecmax(v(xdut.o1) - v(xdut.xcore.x1_e0))} {echo "q2_4 = $&q2_4"}}
 
 # DC VCE
 test dc-1 {least and largest DC Vce of each device} {
@@ -48,7 +48,7 @@ test dc-2 {a missing device fails} -body {
 
 test dc-3 {lines read the operating point}  {
     lindex [dc_lines 2] 6
-} {let dc0_2 = v(xdut.c0_2)[0] - v(xdut.xcore.x2.e0)[0]}
+} {let dc0_2 = v(xdut.c0_2)[0] - v(xdut.xcore.x2_e0)[0]}
 
 test dc-4 {no cells is an error} -body {
     dc_lines 0
