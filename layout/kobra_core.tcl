@@ -130,7 +130,6 @@ rect metal2 52.07 71.51 60.3 71.88
 rect metal2 59.7 71.51 60.3 74.3
 
 # D0 to ground, D0 to D1
-rect metal1 44.3 24.74 45.1 27.25
 rect metal1 43.6 24.74 45.1 29.25
 stack metal1 metal2 43.9 29.0 1
 rect metal2 43.6 28.7 44.2 36.5
