@@ -85,8 +85,10 @@ vload pl 0 dc 0 ac 0 portnum 2 z0 50
 # The tone sets the step, ten points a period and never more than 20 ps, so
 # the tone's integration error stays the same at every frequency. Trapezoidal
 # integration holds the tone's amplitude at that step, where gear would damp it
-# unless given twice the points. xtrtol puts back the usual truncation
-# tolerance of 7, which ngspice lowers to 1 whenever XSPICE bridges are present.
+# unless given twice the points. Plain trapezoidal integration stalled in the
+# bias generator's HBTs, so xmu of 0.4 gives it a little damping. xtrtol puts
+# back the usual truncation tolerance of 7, which ngspice lowers to 1 whenever
+# XSPICE bridges are present.
 proc transient_step {tone} {
     if {![string is double -strict $tone] || $tone <= 0} {
         error "tone $tone is not a frequency"
@@ -104,7 +106,7 @@ proc transient_steps {tone} {
 
 proc transient_control {step stop} {
     return [string map [list @STEP@ $step @STOP@ $stop] {
-.option method=trap
+.option method=trap xmu=0.4
 .save v(clk) v(sdo) v(done)
 .control
 set xtrtol=7

@@ -24,7 +24,7 @@ All figures are CPU minutes. Each swing figure covers two runs, the corner and t
 |---|---|---|
 | whole | 3.6 at slow_cold | 15 |
 | swing | 7.5 at fast_cold | 40 |
-| selftest | 18.0 for `make selftest TONE=20G LEVEL=-35` at typ, 5.6 at 5 GHz | 80 |
+| selftest | 18.0 for `make selftest TONE=20G LEVEL=-35` at typ, 5.6 at 5 GHz, both before xmu was set (see the note on the selftest stall); 8.9 at 5 GHz with it | 120 |
 | detector | 3.2 at slow_cold | 15 |
 
 The selftest time-out is set by the highest tone that `make selftest` accepts, whose run takes 3.6 times the CPU of the 5 GHz run. The other benches stay on the default of 30 minutes, with their longest run under 1 minute.
@@ -32,3 +32,7 @@ The selftest time-out is set by the highest tone that `make selftest` accepts, w
 ## CI run
 
 A CI run adds up to about 115 CPU minutes against the budget of 150, taking slow_hot as the slowest measured corner of each bench except selftest, which we ran there in 5.5 minutes. detector's 20 samples (about 34 minutes) and the five swing runs (33 minutes) are now the largest shares, and selftest takes about 22 minutes for its four corners, where the 13.7 and 15.3 minutes measured before at typ and fast_cold would make about 58.
+
+## Detector bench after the buffered detector
+
+The buffered detector has about 2.5 times the HBTs of the first cut, and its bench runs to 100 ns, so one run took about 3 CPU minutes and 20 samples at typ took 73 (detector bench, typ, schematic, gear at reltol 1e-4 on a 5 ps step). The bench now runs gear at the default reltol of 1e-3 on a 10 ps step, 20 points a period of the tone. The nominal ratio error at typ was 0.020 dB, against 0.018 dB on a 5 ps step at the same reltol and 0.028 dB before, and one run took 1.9 CPU minutes on the loaded machine. Trapezoidal runs of the same deck stalled in kobra_bias, and gear at reltol 1e-4 on a 10 ps step gave 0.085 dB, so the reltol matters more than the step there.
