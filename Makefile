@@ -23,12 +23,11 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 # device lists for lv_vmax_v and vce_max_v, from the netlists
-# The benches simulate the extracted core, so its netlist comes after the
-# levels and stands in for the schematic kobra_core.
-EXTRACTED := build/extracted/kobra_core.spice
-build/bench/%_top.inc: bench/devnodes.tcl $(NETLISTS) $(LEVELS) $(EXTRACTED)
+# The benches simulate the extracted core, which is flat and names the net n of
+# cell k xk_n, so the core's nets are renamed to match.
+build/bench/%_top.inc: bench/devnodes.tcl $(NETLISTS) $(LEVELS)
 	@mkdir -p build/bench
-	tclsh bench/devnodes.tcl $* "$(TOP_LINE)" $(NETLISTS) $(LEVELS) $(EXTRACTED) $(STDCELLS) > $@.tmp
+	set -o pipefail; tclsh bench/devnodes.tcl $* "$(TOP_LINE)" $(NETLISTS) $(LEVELS) $(STDCELLS) | sed 's/xcore\.x\([1-4]\)\./xcore.x\1_/g' > $@.tmp
 	mv $@.tmp $@
 
 -include mk/*.mk
@@ -54,9 +53,6 @@ build/layout/kobra_core.gds: layout/kobra_core.tcl layout/kit_gds.py build/layou
 build/layout/kobra_core.spice: build/xschem/kobra_cell.spice spice/kobra_core.spice
 	@mkdir -p build/layout
 	cat $^ > $@
-
-$(EXTRACTED): build/layout/kobra_core.gds build/layout/kobra_core.spice
-	signoff extract signoff/core.toml kobra_core
 
 # S-parameters of the core between the lumped lines at typ, schematic and extracted
 CORE_SIM := signoff sim signoff/core.toml core --corner typ
