@@ -33,4 +33,4 @@ Every bench now simulates kobra_core as Magic extracts it from the drawn layout,
 
 - The core costs about 0.37 dB of gain and 15 GHz of bandwidth at typ. Most of it is the bottom plate of Cby on the base of Q1, as the note on the core's wiring describes.
 - The upper -3 dB frequency at slow_hot falls from 63.8 to 52.6 GHz, further below the 70 GHz row.
-- The comparator and detector benches hold no part of the core.
+- The comparator and detector benches hold no part of the core. On this run they gave 0.69 dB of residual comparator offset and 0.57 dB of detector-ratio error, each the worst of 20 samples at typ, as before.
