@@ -1,5 +1,4 @@
 KOBRA detector chain: taps, both detectors, DAC and replica into the preamp, one bit trial
-.include $ROOT/spice/kobra_core.spice
 .param gain_db=11
 .param level=-35 tone=5e9
 .param vinc={sqrt(2*50*1e-3*pow(10, level/10))}
