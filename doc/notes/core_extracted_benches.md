@@ -33,4 +33,6 @@ Every bench now simulates kobra_core as Magic extracts it from the drawn layout,
 
 - The core costs about 0.37 dB of gain and 15 GHz of bandwidth at typ. Most of it is the bottom plate of Cby on the base of Q1, as the note on the core's wiring describes.
 - The upper -3 dB frequency at slow_hot falls from 63.8 to 52.6 GHz, further below the 70 GHz row.
-- The comparator and detector benches hold no part of the core. On this run they gave 0.69 dB of residual comparator offset and 0.57 dB of detector-ratio error, each the worst of 20 samples at typ, as before.
+- The comparator and detector benches hold no part of the core, so the table leaves them out.
+
+Both columns were run before the controller's outputs took their reset state at the operating point (see the note on the controller outputs), with the first detector chain and the 55 ohm input termination, so the taps were shorted in every .sp run. The differences between the columns stand. With the controller mended and the termination re-centred, the extracted core gives 11.20 dB at 10 GHz and 86.5 GHz at typ, 52.5 GHz at slow_hot, 121.8 GHz at fast_cold and 72.0 GHz at slow_cold (sp bench, extracted).
