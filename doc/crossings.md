@@ -1,0 +1,40 @@
+# Corner crossings
+
+The specification's ranges allow corners that the four signed-off ones do not hold: fast devices when hot at either supply, and the passives' corner against the transistors'. We ran each block's shortest bench once at four such crossings, outside CI, with `make crossings`, which runs `signoff sim bench/crossings.toml sp bias mute detector --samples 0`. The amplifier is the extracted core between the lumped lines, and every other block its schematic.
+
+| Crossing | Process | vcc | vddl | Temperature | rppd and cap_cmim | HBT |
+|---|---|---|---|---|---|---|
+| fast_hot_low | ff | 3.42 V | 1.14 V | 85 C | bcs | bcs |
+| fast_hot_high | ff | 3.78 V | 1.26 V | 85 C | bcs | bcs |
+| slow_devices_fast_passives | ss | 3.42 V | 1.14 V | 85 C | bcs | wcs |
+| fast_devices_slow_passives | ff | 3.78 V | 1.26 V | -20 C | wcs | bcs |
+
+The swing bench runs at fast process, 3.78 V and 85 C in every CI run, as the project rows vce_max_hot_high and vce_dc_max_hot_high, so it is not repeated here.
+
+## Amplifier (sp bench, extracted core)
+
+| Crossing | S21 at 10 GHz | Upper -3 dB | Largest S11 | Largest S22 | Least K, Lbr 0 to 50 pH | 20 log(1 + S11) at 5 GHz |
+|---|---|---|---|---|---|---|
+| fast_hot_low | 11.35 dB | 99.8 GHz | -19.4 dB | -13.9 dB | 19.7 | -0.31 dB |
+| fast_hot_high | 11.34 dB | 101.0 GHz | -19.6 dB | -13.9 dB | 20.0 | -0.31 dB |
+| slow_devices_fast_passives | **8.89 dB** | 70.1 GHz | -17.4 dB | -13.8 dB | 31.1 | -0.44 dB |
+| fast_devices_slow_passives | 13.43 dB | 109.9 GHz | -16.7 dB | -17.2 dB | 13.3 | +0.35 dB |
+
+Slow devices with fast passives miss the specification's 9 dB at 10 GHz by 0.11 dB and meet 70 GHz by 0.1 GHz. The gain there is 1.4 dB below slow_hot's 10.25 dB. We take the cause to be the bcs cap_cmim, which leave Cb smaller against the slow devices' base capacitance, so more of the drive is divided away, but we have not separated it from the other passives. The row cannot be kept in the configuration, because a row's `at` reaches only supply, temperature and parameters, not the passives' corner, so it is listed in signoff/pending. It belongs to the same cell problem as the upper -3 dB frequency at slow_hot.
+
+## Bias, taps and detectors
+
+| Crossing | Cell current overshoot (bias) | S21 shift, mute low (mute) | S21 shift, mute high (mute) | Ratio error (detector) | Sensitivity at the preamp (detector) | Preamp common mode (detector) | Settling at the strobe (detector) |
+|---|---|---|---|---|---|---|---|
+| fast_hot_low | 7.6% | 0.0002 dB | -0.36 dB | -0.023 dB | 2.04 mV per dB | 0.518 V | 0.10% |
+| fast_hot_high | 7.6% | 0.0000 dB | -0.37 dB | -0.021 dB | 2.11 mV per dB | 0.567 V | 0.10% |
+| slow_devices_fast_passives | 0.1% | 0.0011 dB | -0.35 dB | -0.008 dB | 1.70 mV per dB | 0.524 V | 0.06% |
+| fast_devices_slow_passives | 7.4% | 0.0005 dB | -0.35 dB | -0.037 dB | 7.17 mV per dB | 0.570 V | 0.17% |
+
+- Every block works at every crossing. The bias loop settles within the 10% row, the taps leave S21 where test_en low puts it, and the detector-ratio error stays under 0.04 dB.
+- The detector's sensitivity falls to 1.7 to 2.1 mV per dB when hot, below the 3.5 mV per dB budget, as at slow_hot. The comparator's offset is referred to gain through this sensitivity, so the residual offset counts for about twice as much there. The note on the detector's sensitivity at slow_hot gives the cause.
+- Settling reaches 0.17% at the strobe with fast devices and slow passives, over the 0.1% budget, and the common mode stays within 0.6 V +-0.1 V everywhere.
+
+## Not run
+
+The comparator bench refers its trip point to the detector's sensitivity at the corner it runs at, which it holds for the four signed-off corners only. A first run at the crossings stopped with "no detector sensitivity for corner", so the comparator was not run there and `make crossings` leaves it out.
