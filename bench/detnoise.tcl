@@ -15,16 +15,12 @@ proc detnoise::finite {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }
 
-# Variance of x(t2) - x(t1) for stationary noise of one-sided density S(f) in
-# V/rtHz, with t2 - t1 = gap: the integral of S^2 2 (1 - cos(2 pi f gap)).
-# The weight swings faster than the table's points are spaced, so each
-# interval takes the mean of S^2 at its ends times the exact integral of the
-# weight across it.
-proc detnoise::two_sample_variance {frequencies densities gap} {
+# Integral of S^2 over a spectrum in V/rtHz, each interval taking the mean of
+# S^2 at its ends times the weight that the command prefix gives it
+proc detnoise::weighted_variance {frequencies densities weight} {
     if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $densities]} {
         error "noise spectrum needs two or more points of frequency and density"
     }
-    set pi 3.141592653589793
     set total 0.0
     set previous {}
     foreach f $frequencies s $densities {
@@ -36,32 +32,27 @@ proc detnoise::two_sample_variance {frequencies densities gap} {
             if {$f <= $f0} {
                 error "noise frequencies must rise ($f0 then $f)"
             }
-            set weight [expr {2.0 * ($f - $f0) - (sin(2.0 * $pi * $f * $gap) - sin(2.0 * $pi * $f0 * $gap)) / ($pi * $gap)}]
-            set total [expr {$total + 0.5 * ($s0 * $s0 + $s * $s) * $weight}]
+            set total [expr {$total + 0.5 * ($s0 * $s0 + $s * $s) * [{*}$weight $f0 $f]}]
         }
         set previous [list $f $s]
     }
     return $total
 }
 
+# Variance of x(t2) - x(t1) for stationary noise, with t2 - t1 = gap: the
+# integral of S^2 2 (1 - cos(2 pi f gap)). The weight swings faster than the
+# table's points are spaced, so each interval takes its exact integral.
+proc detnoise::two_sample_variance {frequencies densities gap} {
+    weighted_variance $frequencies $densities [list apply {{gap f0 f} {
+        set pi 3.141592653589793
+        expr {2.0 * ($f - $f0) - (sin(2.0 * $pi * $f * $gap) - sin(2.0 * $pi * $f0 * $gap)) / ($pi * $gap)}
+    }} $gap]
+}
+
 # Variance of one sample of the noise, the whole spectrum without weighting
 proc detnoise::sample_variance {frequencies densities} {
-    set total 0.0
-    set previous {}
-    foreach f $frequencies s $densities {
-        if {![finite $f] || ![finite $s] || $f <= 0 || $s < 0} {
-            error "bad noise point \"$f $s\""
-        }
-        if {$previous ne {}} {
-            lassign $previous f0 v0
-            if {$f <= $f0} {
-                error "noise frequencies must rise ($f0 then $f)"
-            }
-            set total [expr {$total + 0.5 * ($v0 + $s * $s) * ($f - $f0)}]
-        }
-        set previous [list $f [expr {$s * $s}]]
-    }
-    if {$previous eq {} || $total == 0.0} {
+    set total [weighted_variance $frequencies $densities [list apply {{f0 f} {expr {$f - $f0}}}]]
+    if {$total == 0.0} {
         error "noise spectrum needs two or more points"
     }
     return $total
