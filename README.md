@@ -61,7 +61,7 @@ At the other three corners (same run) every row above holds except these, which 
 - The largest Vce, 1.505 to 1.516 V, on Q2 of the first cell at 20 GHz, and 1.524 V at fast process, 3.78 V and 85 C.
 - The decision noise, 0.19 to 0.40 dB rms, an estimate.
 
-S21 at 10 GHz spans 10.25 dB (slow_hot) to 12.15 dB (fast_cold). The self-test code stays within 0.83 dB of S21 at every corner, worst at slow_cold (0.82 dB) and slow_hot (0.76 dB), where the detector's sensitivity is lowest. A CI run took 163 CPU minutes and 26 minutes on 8 cores, over the 150 CPU minutes aimed at. Its longest bench is selftest, about 10 CPU minutes a corner, and the 20 detector samples take about 38.
+S21 at 10 GHz spans 10.25 dB (slow_hot) to 12.15 dB (fast_cold). The self-test code stays within 0.83 dB of S21 at every corner, worst at slow_cold (0.82 dB) and slow_hot (0.76 dB), where the detector's sensitivity is lowest. A CI run took 163 CPU minutes and 26 minutes on 8 cores, over the 150 CPU minutes aimed at. Its longest bench is selftest, about 10 CPU minutes a corner, and the 20 detector samples take an estimated 38 (one run of 1.9 minutes times 20).
 
 ## Running it
 
