@@ -18,14 +18,16 @@ T {BASE BIAS} 0 -500 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=Ra w=1e-6 l=25.30e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -410 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 0 -350 0 0 {name=l2 lab=nq}
-T {Ra 6.6k, Rb 10.7k, Rc 18.7k: quad and buffer
-bases at 0.82 vcc, pair bases at 0.52 vcc,
-100 uA. Keeps every HBT below 1.4 V Vce at
-3.78 V in standby and above 0.35 V at slow_hot} 60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -230 0 0 {name=Rb w=1e-6 l=41.41e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {Ra 6.6k, Rb 11.4k, Rc 18.0k: quad and buffer
+bases at 0.82 vcc, pair bases at 0.50 vcc,
+100 uA. With test_en low the tail units are off and
+the tail rides the tone's peak at the pair bases less
+a small Vbe, so the pair bases sit low enough to keep
+the tail units below 1.47 V at 3.78 V, 85 C, full swing} 60 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -230 0 0 {name=Rb w=1e-6 l=44.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -260 0 0 {name=l3 lab=nq}
 C {lab_pin.sym} 0 -200 0 0 {name=l4 lab=np}
-C {sg13g2_pr/rppd.sym} 0 -80 0 0 {name=Rc w=1e-6 l=72.59e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -80 0 0 {name=Rc w=1e-6 l=69.99e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -110 0 0 {name=l5 lab=np}
 C {lab_pin.sym} 0 -50 0 0 {name=l6 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 0 70 0 0 {name=Cnq model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
