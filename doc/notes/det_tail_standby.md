@@ -9,7 +9,7 @@ With test_en low vbdet is low and the tail units carry no current. The pair's co
 ## Attempts
 
 - A 40 kohm bleed from the tail to gnd (about 30 uA) lowered the peak by 6 mV only. The pair conducts hard at the tone's peaks and charges the tail node faster than any small bleed discharges it, so the node stays near the peak less a Vbe.
-- Lowering np by 70 mV (Rb from 10.7 to 11.4 kohm, Rc from 18.7 to 18.0 kohm, the quad and follower bases unchanged) brought the tail's peak to 1.461 V in the same deck.
+- Lowering np by 70 mV (Rb from 10.7 to 11.4 kohm, Rc from 18.7 to 18.0 kohm, the quad and follower bases unchanged) brought the tail units to 1.455 V in the same deck, where the largest Vce of the IP is now 1.473 V, on Q0 of the gain cells.
 
 ## Fix
 
