@@ -12,7 +12,7 @@ We wrote out the waveforms of cell 1 at fast_cold, 20 GHz, test_en low, at the d
 | Q1 | 1.193 V | 1.431 V | 0.238 V |
 | Q2 | 1.269 V | 1.516 V | 0.247 V |
 
-The means add up to the output's mean less the emitter's, which the supply fixes. If the peaks were equal they would be 1.462 V. The Q2 base carries 0.42 of the output's swing rather than half, and its Vbe moves by 0.25 V peak to peak, because the cell runs into cut-off at the 1 dB point.
+The means add up to the output's mean less the emitter's, which the supply fixes. If the peaks were equal they would be 1.462 V. The Q2 base carries 0.42 of the output's swing rather than half, and its Vbe moves by 0.25 V peak to peak as the cell runs into cut-off at the 1 dB point.
 
 ## Attempts
 
@@ -22,4 +22,4 @@ The means add up to the output's mean less the emitter's, which the supply fixes
 
 ## What would close it
 
-The sum has to come down, and the swing at the 1 dB point is set by the cell's current. We estimate that 5% less current takes some 30 mV off the sum and, with the DC shift above would leave 10 to 15 mV of margin at the cost of about 0.25 dB of gain, which slow_hot cannot spare against its 10 dB budget. The row stays open at 1.516 V.
+The sum has to come down, and the swing at the 1 dB point is set by the cell's current. We estimate that 5% less current takes some 30 mV off the sum and, with the DC shift above, would leave 10 to 15 mV of margin at the cost of about 0.25 dB of gain, which slow_hot cannot spare against its 10 dB budget. The row stays open at 1.516 V.
