@@ -25,6 +25,9 @@ lbout vcc rfout 10u
 cbout rfout pl 10n
 rload pl 0 50 noisy=0
 
+* KLU has no noise analysis
+.options sparse
+
 .control
 set num_threads=1
 noise v(pl) vrf lin 1 20e9 20e9
