@@ -96,4 +96,4 @@ test: build
 CROSSINGS := fast_hot_low,fast_hot_high,slow_devices_fast_passives,fast_devices_slow_passives
 .PHONY: crossings
 crossings: build
-	signoff sim bench/crossings.toml sp bias mute detector --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	signoff sim bench/crossings.toml sp bias mute detector comparator --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings

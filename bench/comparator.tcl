@@ -3,7 +3,12 @@ source [file join [file dirname [info script]] rundeck.tcl]
 # SENSITIVITY
 # The detector chain at the preamp input, per corner, from the detector bench
 # on the schematic. Each pair carries ten over ln(10) times it at balance.
-set sensitivities {typ 3.70e-3 slow_hot 2.46e-3 fast_cold 5.10e-3 slow_cold 6.00e-3}
+# The last four are the crossings that make crossings runs outside CI.
+set sensitivities {
+    typ 3.70e-3 slow_hot 2.46e-3 fast_cold 5.10e-3 slow_cold 6.00e-3
+    fast_hot_low 2.04e-3 fast_hot_high 2.11e-3
+    slow_devices_fast_passives 1.70e-3 fast_devices_slow_passives 7.17e-3
+}
 
 proc corner_sensitivity {table corner} {
     if {![dict exists $table $corner]} {

@@ -1,6 +1,6 @@
 # Corner crossings
 
-The specification's ranges allow corners that the four signed-off ones do not hold: fast devices when hot at either supply, and the passives' corner against the transistors'. We ran each block's shortest bench once at four such crossings, outside CI, with `make crossings`, which runs `signoff sim bench/crossings.toml sp bias mute detector --samples 0`. The amplifier is the extracted core between the lumped lines, and every other block its schematic.
+The specification's ranges allow corners that the four signed-off ones do not hold: fast devices when hot at either supply, and the passives' corner against the transistors'. We ran each block's shortest bench once at four such crossings, outside CI, with `make crossings`, which runs `signoff sim bench/crossings.toml sp bias mute detector comparator --samples 0`. The amplifier is the extracted core between the lumped lines, and every other block its schematic.
 
 | Crossing | Process | vcc | vddl | Temperature | rppd and cap_cmim | HBT |
 |---|---|---|---|---|---|---|
@@ -35,6 +35,13 @@ Slow devices with fast passives miss the specification's 9 dB at 10 GHz by 0.11 
 - The detector's sensitivity falls to 1.7 to 2.1 mV per dB when hot, below the 3.5 mV per dB budget, as at slow_hot. The comparator's offset is referred to gain through this sensitivity, so the residual offset counts for about twice as much there. The note on the detector's sensitivity at slow_hot gives the cause.
 - Settling reaches 0.17% at the strobe with fast devices and slow passives, over the 0.1% budget, and the common mode stays within 0.6 V +-0.1 V everywhere.
 
-## Not run
+## Comparator (comparator bench, nominal)
 
-The comparator bench refers its trip point to the detector's sensitivity at the corner it runs at, which it holds for the four signed-off corners only. A first run at the crossings stopped with "no detector sensitivity for corner", so the comparator was not run there and `make crossings` leaves it out.
+| Crossing | Preamp gain | Trip point | Resolution time | Offset referred to gain |
+|---|---|---|---|---|
+| fast_hot_low | 3.06 | 0.81 mV | 0.31 ns | 0.40 dB |
+| fast_hot_high | 3.09 | 1.04 mV | 0.26 ns | 0.49 dB |
+| slow_devices_fast_passives | 3.45 | -0.04 mV | 0.54 ns | 0.02 dB |
+| fast_devices_slow_passives | 3.91 | 0.17 mV | 0.26 ns | 0.02 dB |
+
+The comparator bench refers its trip point to gain through the detector's sensitivity at the corner, so its table now holds the detector bench's figures at the four crossings as well. The comparator resolves within 0.6 ns everywhere. With fast devices when hot, the nominal trip point moves to 0.8 to 1.0 mV after autozero, which the low sensitivity there turns into 0.4 to 0.5 dB. That is half of the self-test's 1 dB before any mismatch, and it is one more reason to raise the detector's sensitivity when hot. The 0.02 dB figures are the search's resolution.
