@@ -17,9 +17,9 @@ set passives {
     Re  rppd     {w 40 l 0.5 bar 0 guard 0}     {26 2}
     Rb  rppd     {w 1 l 15.2 bar 0 guard 0}     {51 5.5}
     Rbs rsil     {w 4 l 1.58 bar 0 guard 0}     {53 13}
-    Rs1 rppd     {w 4 l 0.655 bar 0 guard 0}    {38.6 52.5}
+    Rs1 rppd     {w 4 l 0.655 bar 0 guard 0}    {38.6 42.62}
     Rs2 rppd     {w 4 l 0.655 bar 0 guard 0}    {44 60}
-    R1  rppd     {w 1 l 4.76 bar 0 guard 0}     {50 33}
+    R1  rppd     {w 1 l 4.76 bar 0 guard 0}     {50 37.43}
     R2  rppd     {w 1 l 3.02 bar 0 guard 0}     {43.5 53}
     R3  rppd     {w 1 l 3.02 bar 0 guard 0}     {52 68}
     Ce  cap_cmim {w 4 l 4}                      {68 8}
@@ -139,28 +139,27 @@ stack metal2 metal4 46 1.1
 rect metal4 45.7 0.8 46.3 26
 
 # D1 and R1
-rect metal1 46.9 33.0 47.7 39.25
-rect metal1 46.9 33.0 50.5 33.4
+rect metal1 46.9 34.7 47.7 37.8
+rect metal1 46.9 37.45 50.98 37.8
 
-# Q1 base, Cby, D2, R1 and Rs1
+# Q1 base, Cby top plate, D2, R1 and Rs1
+# LVS checks the plate order: the top plate of Cby is b1 and its bottom plate a2,
+# as in the schematic.
 rect metal1 52.9 42.74 57.3 42.98
 stack metal1 metal2 53.2 42.86 1
-rect metal2 39.0 42.56 53.5 43.16
-rect metal5 36 42 39.9 43.7
-stack metal2 metal5 39.2 42.86
-rect metal2 45.5 42.56 46.5 47.5
-rect metal2 50.2 38.25 50.8 43.16
-rect metal2 39.0 42.56 39.6 52.8
+rect metal2 37.9 42.71 53.5 43.01
+stack metal2 metal6 38.1 42.86 1
+rect metal6 36 41.91 39.05 43.81
+rect metal2 45.85 42.71 46.15 47.5
 
-# D2 and Cby top plate
-rect metal1 44.3 44.74 45.1 49.25
-stack metal1 metal6 41.5 47
-rect metal6 36 46 41.5 48
+# D2 and Cby bottom plate
+rect metal1 44.3 44.74 45.1 53.3
+stack metal1 metal5 41.5 47 1
+rect metal5 37 46.7 41.5 47.3
 rect metal1 41.2 46.7 44.5 47.3
-rect metal1 43.6 49.0 45.1 53.3
 
 # Rs1 and Cd1 top plate
-rect metal2 40.3 53.7 40.9 57.8
+rect metal2 40.3 43.8 40.9 57.8
 stack metal2 metal6 40.6 57.5
 rect metal6 35 58 42.53 61.5
 

@@ -88,8 +88,8 @@ C {lab_pin.sym} 920 830 0 0 {name=l43 lab=b1}
 C {lab_pin.sym} 920 800 0 0 {name=l44 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 900 1000 0 0 {name=Cby model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 T {Cby 2 pF across D2 keeps the output swing out of the diode, which would rectify it onto Cd1} 940 960 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 970 0 0 {name=l45 lab=a2}
-C {lab_pin.sym} 900 1030 0 0 {name=l46 lab=b1}
+C {lab_pin.sym} 900 970 0 0 {name=l45 lab=b1}
+C {lab_pin.sym} 900 1030 0 0 {name=l46 lab=a2}
 C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R2 w=1e-6 l=3.02e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {R2 850 ohm} 1240 760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 770 0 0 {name=l47 lab=a2}
