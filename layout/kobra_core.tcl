@@ -15,13 +15,13 @@ array set npn_origin {
 # Cby carry their own limits.
 set passives {
     Re  rppd     {w 40 l 0.5 bar 0 guard 0}     {26 2}
-    Rb  rppd     {w 1 l 15.2 bar 0 guard 0}     {51 5.5}
-    Rbs rsil     {w 4 l 1.58 bar 0 guard 0}     {53 13}
+    Rb  rppd     {w 1 l 15.2 bar 0 guard 0}     {53 5.5}
+    Rbs rsil     {w 4 l 1.58 bar 0 guard 0}     {48.2 19.24}
     Rs1 rppd     {w 4 l 0.655 bar 0 guard 0}    {38.6 42.62}
     Rs2 rppd     {w 4 l 0.655 bar 0 guard 0}    {44 60}
     R1  rppd     {w 1 l 4.76 bar 0 guard 0}     {50 37.43}
     R2  rppd     {w 1 l 3.02 bar 0 guard 0}     {43.5 53}
-    R3  rppd     {w 1 l 3.02 bar 0 guard 0}     {52 68}
+    R3  rppd     {w 1 l 3.02 bar 0 guard 0}     {53.05 65.56}
     Ce  cap_cmim {w 4 l 4}                      {68 8}
     Cb  cap_cmim {w 12.5 l 12.5}                {37.5 5}
     Cd1 cap_cmim {w 36 l 36 wmax 36 lmax 36}    {0 59.5}
@@ -97,15 +97,13 @@ rect metal5 70 0.3 72 9
 stack metal2 metal5 71 1.1
 
 # Q0 base, Cb, Rbs and Rb
-rect metal5 50.5 12.5 53 13.8
-stack metal2 metal5 52.6 13.15 1
-rect metal2 52.3 13.005 53.5 13.295
-rect metal2 53.07 14.985 53.67 21.1
-rect metal2 51.07 20.5 53.67 21.56
-stack metal1 metal2 53.2 20.8 1
-rect metal1 52.9 20.74 57.3 20.98
-stack metal2 metal3 51.5 5.69 1
-rect metal3 51.2 4.2 51.8 6.0
+rect metal5 50.6 18.4 51.0 19.5
+stack metal2 metal5 50.8 19.39 1
+rect metal2 52.0 21.185 53.93 21.555
+rect metal1 53.02 20.74 53.98 21.52
+rect metal1 53.5 20.74 57.3 20.98
+stack metal2 metal3 53.5 5.69 1
+rect metal3 53.2 4.2 53.8 6.0
 
 # Q0 collector and Q1 emitter
 rect metal1 62.6 23.02 70.35 23.46
@@ -124,10 +122,10 @@ rect metal2 69.7 57.7 70.3 66.7
 stack metal2 metal7 70 58 1
 
 # Q2 collector and R3
-rect metal1 59.65 67.02 60.35 74.3
-stack metal1 metal7 60 74 1
-rect metal2 52.07 71.51 60.3 71.88
-rect metal2 59.7 71.51 60.3 74.3
+rect metal1 59.65 67.02 60.35 69.9
+stack metal1 metal7 60 69.6 1
+rect metal7 59 68.6 61 73
+rect metal2 53.12 69.065 60.1 69.435
 
 # D0 to ground, D0 to D1
 rect metal1 43.6 24.74 45.1 29.25
@@ -170,7 +168,7 @@ rect metal2 42.9 61.145 44.5 61.515
 rect metal2 42.9 64.56 53.5 65.16
 stack metal1 metal2 53.2 64.86 1
 rect metal1 52.9 64.74 57.3 64.98
-rect metal2 52.2 64.56 52.8 68.3
+rect metal2 53.12 64.56 53.98 65.6
 
 # Rs2 and Cd2
 rect metal2 47.2 56.2 47.8 60.375
