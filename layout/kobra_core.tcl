@@ -114,12 +114,14 @@ rect metal2 69.7 35.7 70.3 44.7
 stack metal2 metal7 70 36 1
 
 # Q1 collector and Q2 emitter
-rect metal1 62.6 45.02 70.35 45.46
-rect metal1 69.65 45.02 70.35 50.3
-stack metal1 metal7 70 50 1
-rect metal2 62.6 65.3 70.3 66.7
-rect metal2 69.7 57.7 70.3 66.7
-stack metal2 metal7 70 58 1
+rect metal1 62.6 45.02 63.9 45.9
+stack metal1 metal7 63.6 45.5 1
+rect metal7 62.6 44.5 64.6 51.1
+rect metal7 62.6 48.9 71.1 51.1
+rect metal2 62.6 65.3 63.9 66.7
+stack metal2 metal7 63.6 66 1
+rect metal7 62.6 56.9 64.6 67
+rect metal7 62.6 56.9 71.1 59.1
 
 # Q2 collector and R3
 rect metal1 59.65 67.02 60.35 69.9
