@@ -84,7 +84,7 @@ Each step was built with `make core`, checked with `signoff run signoff/core.tom
 2. Rbs stands above Cb with its bs contact on a via stack into the bottom plate, and Rb moved right so that its top contact meets Rbs beside the Q0 base. b0 fell from 1.97 to 1.52 fF. R3 stands above Q2 at the b2 wire, and the output via stack moved down to the Q2 collector, so out fell from 4.12 to 3.72 fF.
 3. The Q1 collector and the Q2 emitter rise on a single-cut stack beside Q1 and Q2 and run on TopMetal2 to their Le pins, in place of Metal1 and Metal2 around the cell's edge. c1 fell from 2.26 to 1.82 fF and e2 from 2.55 to 2.17 fF.
 
-- In step 1, Rs1 first sat 0.30 um below D2, and the kit's deck gave four pSD.b and four EXTB.c errors (pSD and EXTBlock closer than 0.31 um to the pSD of D2). Rs1 moved down by 0.05 um, and the deck ran clean.
+- In step 1, Rs1 first sat 0.30 um below D2, and the kit's deck (`signoff run signoff/core.toml --only drc,lvs`) gave four pSD.b and four EXTB.c errors (pSD and EXTBlock closer than 0.31 um to the pSD of D2). Rs1 moved down by 0.05 um, and the deck ran clean.
 - The Le and output stacks were single-cut before these changes and still are. They carry the cell current.
 
 ## Result
@@ -111,3 +111,4 @@ With Lbr at 0, 30 and 50 pH the least K at fast_cold is 16.9, 13.4 and 12.1 (17.
 - The re-routing wins 1.0 GHz at typ, 1.4 GHz at slow_hot and 1.2 GHz at slow_cold, and loses 0.6 GHz at fast_cold, where the bandwidth is 121 GHz. The 70 GHz row at slow_hot stays open at 53.9 GHz.
 - K fell by 1.0 to 1.7 at the four corners and stays far above 1.2. The base return of Q1 sets it. Leaving out all of b1's capacitance, as in the study above but at typ, took K from 22.0 to 13.0.
 - The kick bench at fast_cold (`signoff sim signoff/kobra.toml kick --corner fast_cold`, extracted core) gives a ring ratio of 0.0050 with Lbr at 0 pH and 0.0048 at 30 and 50 pH, against 0.005 in the last sign-off run.
+- The swing bench at fast_cold (`signoff sim signoff/kobra.toml swing --corner fast_cold`, extracted core) gives a largest Vce of 1.515 V at 20 GHz and 1.524 V at 85 C with the 2 GHz drive, against 1.516 and 1.524 V in the last sign-off run. Both rows stay open as before.
