@@ -15,13 +15,13 @@ array set npn_origin {
 # Cby carry their own limits.
 set passives {
     Re  rppd     {w 40 l 0.5 bar 0 guard 0}     {26 2}
-    Rb  rppd     {w 1 l 15.2 bar 0 guard 0}     {51 5.5}
-    Rbs rsil     {w 4 l 1.58 bar 0 guard 0}     {53 13}
-    Rs1 rppd     {w 4 l 0.655 bar 0 guard 0}    {38.6 52.5}
+    Rb  rppd     {w 1 l 15.2 bar 0 guard 0}     {53 5.5}
+    Rbs rsil     {w 4 l 1.58 bar 0 guard 0}     {48.2 19.24}
+    Rs1 rppd     {w 4 l 0.655 bar 0 guard 0}    {38.6 42.62}
     Rs2 rppd     {w 4 l 0.655 bar 0 guard 0}    {44 60}
-    R1  rppd     {w 1 l 4.76 bar 0 guard 0}     {50 33}
+    R1  rppd     {w 1 l 4.76 bar 0 guard 0}     {50 37.43}
     R2  rppd     {w 1 l 3.02 bar 0 guard 0}     {43.5 53}
-    R3  rppd     {w 1 l 3.02 bar 0 guard 0}     {52 68}
+    R3  rppd     {w 1 l 3.02 bar 0 guard 0}     {53.05 65.56}
     Ce  cap_cmim {w 4 l 4}                      {68 8}
     Cb  cap_cmim {w 12.5 l 12.5}                {37.5 5}
     Cd1 cap_cmim {w 36 l 36 wmax 36 lmax 36}    {0 59.5}
@@ -97,15 +97,13 @@ rect metal5 70 0.3 72 9
 stack metal2 metal5 71 1.1
 
 # Q0 base, Cb, Rbs and Rb
-rect metal5 50.5 12.5 53 13.8
-stack metal2 metal5 52.6 13.15 1
-rect metal2 52.3 13.005 53.5 13.295
-rect metal2 53.07 14.985 53.67 21.1
-rect metal2 51.07 20.5 53.67 21.56
-stack metal1 metal2 53.2 20.8 1
-rect metal1 52.9 20.74 57.3 20.98
-stack metal2 metal3 51.5 5.69 1
-rect metal3 51.2 4.2 51.8 6.0
+rect metal5 50.6 18.4 51.0 19.5
+stack metal2 metal5 50.8 19.39 1
+rect metal2 52.0 21.185 53.93 21.555
+rect metal1 53.02 20.74 53.98 21.52
+rect metal1 53.5 20.74 57.3 20.98
+stack metal2 metal3 53.5 5.69 1
+rect metal3 53.2 4.2 53.8 6.0
 
 # Q0 collector and Q1 emitter
 rect metal1 62.6 23.02 70.35 23.46
@@ -116,18 +114,20 @@ rect metal2 69.7 35.7 70.3 44.7
 stack metal2 metal7 70 36 1
 
 # Q1 collector and Q2 emitter
-rect metal1 62.6 45.02 70.35 45.46
-rect metal1 69.65 45.02 70.35 50.3
-stack metal1 metal7 70 50 1
-rect metal2 62.6 65.3 70.3 66.7
-rect metal2 69.7 57.7 70.3 66.7
-stack metal2 metal7 70 58 1
+rect metal1 62.6 45.02 63.9 45.9
+stack metal1 metal7 63.6 45.5 1
+rect metal7 62.6 44.5 64.6 51.1
+rect metal7 62.6 48.9 71.1 51.1
+rect metal2 62.6 65.3 63.9 66.7
+stack metal2 metal7 63.6 66 1
+rect metal7 62.6 56.9 64.6 67
+rect metal7 62.6 56.9 71.1 59.1
 
 # Q2 collector and R3
-rect metal1 59.65 67.02 60.35 74.3
-stack metal1 metal7 60 74 1
-rect metal2 52.07 71.51 60.3 71.88
-rect metal2 59.7 71.51 60.3 74.3
+rect metal1 59.65 67.02 60.35 69.9
+stack metal1 metal7 60 69.6 1
+rect metal7 59 68.6 61 73
+rect metal2 53.12 69.065 60.1 69.435
 
 # D0 to ground, D0 to D1
 rect metal1 43.6 24.74 45.1 29.25
@@ -139,28 +139,27 @@ stack metal2 metal4 46 1.1
 rect metal4 45.7 0.8 46.3 26
 
 # D1 and R1
-rect metal1 46.9 33.0 47.7 39.25
-rect metal1 46.9 33.0 50.5 33.4
+rect metal1 46.9 34.7 47.7 37.8
+rect metal1 46.9 37.45 50.98 37.8
 
-# Q1 base, Cby, D2, R1 and Rs1
+# Q1 base, Cby top plate, D2, R1 and Rs1
+# LVS checks the plate order: the top plate of Cby is b1 and its bottom plate a2,
+# as in the schematic.
 rect metal1 52.9 42.74 57.3 42.98
 stack metal1 metal2 53.2 42.86 1
-rect metal2 39.0 42.56 53.5 43.16
-rect metal5 36 42 39.9 43.7
-stack metal2 metal5 39.2 42.86
-rect metal2 45.5 42.56 46.5 47.5
-rect metal2 50.2 38.25 50.8 43.16
-rect metal2 39.0 42.56 39.6 52.8
+rect metal2 37.9 42.71 53.5 43.01
+stack metal2 metal6 38.1 42.86 1
+rect metal6 36 41.91 39.05 43.81
+rect metal2 45.85 42.71 46.15 47.5
 
-# D2 and Cby top plate
-rect metal1 44.3 44.74 45.1 49.25
-stack metal1 metal6 41.5 47
-rect metal6 36 46 41.5 48
+# D2 and Cby bottom plate
+rect metal1 44.3 44.74 45.1 53.3
+stack metal1 metal5 41.5 47 1
+rect metal5 37 46.7 41.5 47.3
 rect metal1 41.2 46.7 44.5 47.3
-rect metal1 43.6 49.0 45.1 53.3
 
 # Rs1 and Cd1 top plate
-rect metal2 40.3 53.7 40.9 57.8
+rect metal2 40.3 43.8 40.9 57.8
 stack metal2 metal6 40.6 57.5
 rect metal6 35 58 42.53 61.5
 
@@ -171,7 +170,7 @@ rect metal2 42.9 61.145 44.5 61.515
 rect metal2 42.9 64.56 53.5 65.16
 stack metal1 metal2 53.2 64.86 1
 rect metal1 52.9 64.74 57.3 64.98
-rect metal2 52.2 64.56 52.8 68.3
+rect metal2 53.12 64.56 53.98 65.6
 
 # Rs2 and Cd2
 rect metal2 47.2 56.2 47.8 60.375
