@@ -11,18 +11,18 @@ array set npn_origin {
 }
 
 # name, kit device, parameters, lower-left corner
-# Magic's cap_cmim stops at 30 um unless wmax and lmax are raised, so Cd1 and
+# Magic's cap_cmim stops at 30 um unless wmax and lmax are raised, so Ce, Cd1 and
 # Cby carry their own limits.
 set passives {
     Re  rppd     {w 40 l 0.5 bar 0 guard 0}     {26 2}
     Rb  rppd     {w 1 l 15.2 bar 0 guard 0}     {53 5.5}
-    Rbs rsil     {w 4 l 1.58 bar 0 guard 0}     {48.2 19.24}
-    Rs1 rppd     {w 4 l 0.655 bar 0 guard 0}    {38.6 42.62}
+    Rbs rsil     {w 4 l 0.8 bar 0 guard 0}      {48.2 20.02}
+    Rs1 rppd     {w 4 l 0.5 bar 0 guard 0}      {38.6 42.62}
     Rs2 rppd     {w 4 l 0.655 bar 0 guard 0}    {44 60}
     R1  rppd     {w 1 l 4.76 bar 0 guard 0}     {50 37.43}
     R2  rppd     {w 1 l 3.02 bar 0 guard 0}     {43.5 53}
     R3  rppd     {w 1 l 3.02 bar 0 guard 0}     {53.05 65.56}
-    Ce  cap_cmim {w 4 l 4}                      {68 8}
+    Ce  cap_cmim {w 32 l 8 wmax 32}             {0 7}
     Cb  cap_cmim {w 12.5 l 12.5}                {37.5 5}
     Cd1 cap_cmim {w 36 l 36 wmax 36 lmax 36}    {0 59.5}
     Cd2 cap_cmim {w 2.6 l 2.6}                  {49 58}
@@ -90,15 +90,16 @@ rect metal3 0 4.2 $cell_width 5.0
 
 # Q0 emitter, Re and Ce
 rect metal2 57.5 3.0 62.2 21.5
-rect metal2 62.0 9.7 66.3 10.3
-stack metal2 metal6 66 10
-rect metal6 66 9.5 69.5 11.5
-rect metal5 70 0.3 72 9
-stack metal2 metal5 71 1.1
+rect metal2 34.7 10.7 57.8 11.3
+stack metal2 metal6 35 11
+rect metal6 31 9.5 36.5 12.5
+rect metal5 10 0.3 12 7.5
+stack metal2 metal5 11 1.1
 
 # Q0 base, Cb, Rbs and Rb
 rect metal5 50.6 18.4 51.0 19.5
 stack metal2 metal5 50.8 19.39 1
+rect metal2 50.5 19.2 51.1 20.35
 rect metal2 52.0 21.185 53.93 21.555
 rect metal1 53.02 20.74 53.98 21.52
 rect metal1 53.5 20.74 57.3 20.98

@@ -15,16 +15,18 @@ C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=Re w=40e-6 l=0.5e-6 model=rppd body=gnd s
 T {Re 5 ohm sets Gm, rppd because rsil rises 38% from -20 to 85 C} 40 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 170 0 0 {name=l5 lab=e0}
 C {lab_pin.sym} 0 230 0 0 {name=l6 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=Ce model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-T {Ce 25 fF kept small, a larger one lifts Gm past 100 GHz at fast_cold} 240 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=Ce model=cap_cmim w=32e-6 l=8e-6 m=1 spiceprefix=X}
+T {Ce 0.39 pF puts a zero near 80 GHz with Re, which lifts
+slow_hot more than it peaks fast_cold (1.3 dB with Lbr at 50 pH)} 240 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 370 0 0 {name=l7 lab=e0}
 C {lab_pin.sym} 200 430 0 0 {name=l8 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=Cb model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
 T {Cb 250 fF, series with Cin so the input line sees about 20 fF} -160 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -200 -30 0 0 {name=l9 lab=in}
 C {lab_pin.sym} -200 30 0 0 {name=l10 lab=bs}
-C {sg13g2_pr/rsil.sym} -200 200 0 0 {name=Rbs w=4e-6 l=1.58e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-T {Rbs 5 ohm, the stacked cell leaves K margin for a small one} -160 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -200 200 0 0 {name=Rbs w=4e-6 l=0.8e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {Rbs 3.6 ohm, small because its loss on the input line
+grows as fT falls; the stacked cell keeps K above 8} -160 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} -200 170 0 0 {name=l11 lab=bs}
 C {lab_pin.sym} -200 230 0 0 {name=l12 lab=b0}
 C {sg13g2_pr/rppd.sym} -400 -200 0 0 {name=Rb w=1e-6 l=15.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -38,8 +40,8 @@ C {lab_pin.sym} 620 -30 0 0 {name=l15 lab=c1}
 C {lab_pin.sym} 580 0 0 0 {name=l16 lab=b1}
 C {lab_pin.sym} 620 30 0 0 {name=l17 lab=e1}
 C {lab_pin.sym} 620 0 0 0 {name=l18 lab=gnd}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rs1 w=4e-6 l=0.655e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {Rs1 60 ohm damps the base return with Lbr} 840 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rs1 w=4e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {Rs1 50 ohm damps the base return with Lbr} 840 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l19 lab=b1}
 C {lab_pin.sym} 800 30 0 0 {name=l20 lab=d1}
 C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=Cd1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}

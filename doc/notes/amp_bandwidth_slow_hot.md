@@ -15,3 +15,21 @@ At slow_hot S21 falls steadily from 20 GHz on, while at fast_cold it rises by ab
 - Cb from 250 to 170 fF, with Re from 5 to 4 ohm to keep the gain, left slow_hot at 63.7 GHz and typ at 102.8 GHz (sp bench, schematic). The lower Re raises the device's own input capacitance, Cpi/(1 + gm Re), which may offset the smaller Cb. We did not separate the two.
 
 The row stays open at 63.8 GHz. Closing it needs a cell whose input loss does not grow as fT falls, or a gain slope that rises at slow_hot alone, and none of the attempts gave it.
+
+## On the extracted core
+
+The drawn core took the schematic's 63.8 GHz down to 52.5 GHz at slow_hot. We tried the following on the extracted core, each with the sp bench at all four corners or with the sp deck of that bench on an edited copy of the extracted netlist. The note on the core's parasitics gives the layout steps.
+
+| Change | slow_hot upper -3 dB | fast_cold peaking, Lbr 40 / 50 pH | Kept |
+|---|---|---|---|
+| Cby turned over, wiring of the Q1 base, Q0 base and output shortened | 53.9 GHz | 0 dB | yes |
+| Cby from a2 to the base return r1 in place of b1 | 70.8 GHz | 2.3 dB | no |
+| The same with Rs1 at 114 ohm | 61.4 GHz | 1.5 dB | no |
+| Ce from 25 fF to 0.39 pF, a zero near 80 GHz with Re | 65.0 GHz | 1.0 dB | yes |
+| Rs1 from 60 to 50 ohm as well | 67.9 GHz | 1.2 / 1.3 dB | yes |
+| Rs1 at 41 ohm | 70.1 GHz | 1.4 dB at 50 pH | no |
+| Rbs from 5 to 3.6 ohm, with Ce and Rs1 as kept | 70.2 GHz | 1.3 / 1.4 dB | yes |
+
+- Turning Cby over bought nothing, because Cby ties a2 to b1 at these frequencies and a plate on either node loads the Q1 base alike.
+- Every change that lifts slow_hot peaks fast_cold by about as much. At 70 GHz S21 stands 3.0 dB below its 10 GHz value at slow_hot and 1.2 dB above it at fast_cold, so the spread between the corners uses 4.2 dB of the 4.5 dB that the 70 GHz row and the 1.5 dB peaking row leave together.
+- With Ce at 0.39 pF, Rs1 at 50 ohm and Rbs at 3.6 ohm the sp bench gives 70.2 GHz at slow_hot, 98.6 GHz at typ, 86.7 GHz at slow_cold and 128.0 GHz at fast_cold, with 1.33 dB of peaking at fast_cold and least K of 8.8 with Lbr swept (sp bench, four corners, extracted core). The row is met with 0.2 GHz to spare.
