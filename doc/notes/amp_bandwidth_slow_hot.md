@@ -24,10 +24,10 @@ The drawn core took the schematic's 63.8 GHz down to 52.5 GHz at slow_hot. We tr
 |---|---|---|---|
 | Cby turned over, wiring of the Q1 base, Q0 base and output shortened | 53.9 GHz | 0 dB | yes |
 | Cby from a2 to the base return r1 in place of b1 | 70.8 GHz | 2.3 dB | no |
-| The same with Rs1 at 114 ohm | 61.4 GHz | 1.5 dB | no |
+| The same with Rs1 at 108 ohm | 61.4 GHz | 1.5 dB | no |
 | Ce from 25 fF to 0.39 pF, a zero near 80 GHz with Re | 65.0 GHz | 1.0 dB | yes |
 | Rs1 from 60 to 50 ohm as well | 67.9 GHz | 1.2 / 1.3 dB | yes |
-| Rs1 at 41 ohm | 70.1 GHz | 1.4 dB at 50 pH | no |
+| Rs1 at 43 ohm | 70.1 GHz | 1.4 dB at 50 pH | no |
 | Rbs from 5 to 3.6 ohm, with Ce and Rs1 as kept | 70.2 GHz | 1.3 / 1.4 dB | yes |
 
 - Turning Cby over bought nothing, because Cby ties a2 to b1 at these frequencies and a plate on either node loads the Q1 base alike.
