@@ -2,6 +2,9 @@ KOBRA detector chain: taps, both detectors, DAC and replica into the preamp, one
 .param gain_db=11
 .param level=-35 tone=5e9
 .param vinc={sqrt(2*50*1e-3*pow(10, level/10))}
+* The 20 ns ahead of t0 stand for the trial before. The gain stages still
+* remember them at slow_cold when the muted offset is read, and a 5 ns lead-in
+* halved gs_offset_mv there.
 .param t0=20n
 
 * SUPPLIES
@@ -61,12 +64,15 @@ razd azds az_det 200
 vazc azcs 0 pwl(0 {vddl} {t0+30n} {vddl} {t0+30.1n} 0)
 razc azcs az_cmp 200
 
-.options method=gear reltol=1e-3
+* Trapezoidal integration on sixteen points a period of the tone holds the
+* ratio error within 0.01 dB of gear on 10 ps. On 16.7 ps and 20 ps it moved by
+* 0.045 dB. xmu of 0.4 keeps the rule from stalling in kobra_bias.
+.options method=trap xmu=0.4 reltol=1e-3
 .save v(rfin) v(rfout) v(pap) v(pan) v(pbp) v(pbn) v(ap) v(an) v(bp) v(bn)
 + v(xdeti.sqp) v(xdeti.sqn) v(xdeto.sqp) v(xdeto.sqn) v(vcc)
 .control
 set num_threads=1
-tran 2p 100n 0 10p
+tran 2p 100n 0 12.5p
 let pa = v(pap) - v(pan)
 let pb = v(pbp) - v(pbn)
 let pacm = (v(pap) + v(pan)) / 2
