@@ -15,7 +15,9 @@ vclk clks 0 pulse(0 {vddl} 1n 50p 50p 2.45n 5n)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 2n 0 2.05n {vddl})
 rrst rsts rst_n 50
-vten tens 0 pwl(0 0 15n 0 15.05n {vddl} 40n {vddl} 40.05n 0)
+* test_en stays high for 25 ns, which sets where the controller's sequence
+* stands when it falls. Falling 15 ns after it rose, it lifted az_det 8 mV higher.
+vten tens 0 pwl(0 0 10n 0 10.05n {vddl} 35n {vddl} 35.05n 0)
 rten tens test_en 50
 csdo sdo 0 10f
 cdone done 0 10f
@@ -30,10 +32,13 @@ lbout vcc rfout 10u
 cbout rfout pl 10n
 rload pl 0 50
 
+* ngspice lowers trtol to 1 for the controller's bridges, and xtrtol puts back 7.
+* The step then sits on its 5 ps limit.
 .save v(src) v(pl) i(vcc) i(vddl) v(vcc) v(vddl)
 .control
 set num_threads=1
-tran 5p 55n 0 5p
+set xtrtol=7
+tran 5p 45n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata whole.txt v(src) v(pl) i(vcc) i(vddl) v(vcc) v(vddl)

@@ -10,11 +10,11 @@ proc whole_figures {path} {
     set incident [expr {[tone_amplitude $time [column $data v(src)] 10e9 5e-9 10e-9] / 2}]
     set output [tone_amplitude $time [column $data v(pl)] 10e9 5e-9 10e-9]
 
-    # power over two clock periods, test_en low
+    # power over one clock period, test_en low
     set power 0.0
     foreach supply {vcc vddl} {
-        set volts [mean_value $time [column $data v($supply)] 5e-9 15e-9]
-        set amps [mean_value $time [column $data i($supply)] 5e-9 15e-9]
+        set volts [mean_value $time [column $data v($supply)] 5e-9 10e-9]
+        set amps [mean_value $time [column $data i($supply)] 5e-9 10e-9]
         set power [expr {$power - $volts * $amps}]
     }
     return [list gain_10g_db [db20 [expr {$output / $incident}]] pdc_mw [expr {1e3 * $power}]]
