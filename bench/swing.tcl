@@ -10,7 +10,7 @@ source [file join $here stack.tcl]
 
 set frequency 20e9
 set levels {-20 -16 -12 -8 -6 -5 -4 -3.5 -3 -2.5 -2}
-set first -22
+set first -21
 set seconds_per_db 0.3e-9
 set cells 4
 
@@ -48,6 +48,8 @@ set running_clock "pulse(0 {vddl} 1n 50p 50p 2.45n 5n)"
 # puts breakpoints into the run, and at fast_cold the HBT model of the bias
 # devices then stalls on a timestep near 1e-24 s.
 # The clock is held low here: with test_en low the controller does not bear on the gain.
+# The ramp starts 1 dB below the first level, which leaves the first window
+# 0.1 ns clear of the start.
 set stop [expr {([lindex $levels end] - $first) * $seconds_per_db + 4.5 / $frequency}]
 set growth [expr {log(10.0) / 20.0 / $seconds_per_db}]
 set drive "bsrc src 0 v = [format %.6g [emf $first]] * exp([format %.6g $growth] * time) * sin(6.283185307*$frequency*time)"
@@ -93,16 +95,19 @@ puts [format "vce_dc_max_v = %.4f" [expr {max($max0, $max1, $max2)}]]
 
 # FULL SWING
 # The 2 GHz tone has the same drive as the 20 GHz one. Each run skips its first
-# nanosecond, in which the Q0 base bias settles to the drive.
+# nanosecond, in which the Q0 base bias settles to the drive. The step limit
+# keeps 20 points a period at 20 GHz and 100 at 2 GHz. At 20 GHz the step
+# control takes about 0.8 ps, and neither the limit nor trtol may be raised
+# there: gear on 2.4 ps with xtrtol of 7 lowered vce_max by 4 mV.
 set worst -1e9
 set stack_sum -1e9
 set stack_worst {}
-foreach {tone name stop} {20e9 20g 3n 2e9 2g 4n} {
+foreach {tone name stop limit} {20e9 20g 3n 2.5p 2e9 2g 4n 5p} {
     foreach {state level} [list low 0 high {{vddl}}] {
         set drive "vrf src 0 dc 0 sin(0 [format %.6g [emf $in1db]] $tone)"
         write_deck swing_${name}_$state "KOBRA swing at 1 dB compression, [expr {$tone / 1e9}] GHz, test_en $state" "[fixture $level $running_clock $drive]
 .control
-tran 1p $stop 1n 2.5p
+tran 1p $stop 1n $limit
 [join [stack_lines $cells] "\n"]
 .endc
 .include [file join [pwd] build bench hbt_top.inc]"
