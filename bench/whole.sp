@@ -16,7 +16,7 @@ rclk clks clk 50
 vrst rsts 0 pwl(0 0 2n 0 2.05n {vddl})
 rrst rsts rst_n 50
 * test_en stays high for 25 ns, which sets where the controller's sequence
-* stands when it falls. Falling 15 ns after it rose, it lifted az_det 8 mV higher.
+* stands when it falls. Falling 10 ns after it rose, it lifted az_det 11 mV higher.
 vten tens 0 pwl(0 0 10n 0 10.05n {vddl} 35n {vddl} 35.05n 0)
 rten tens test_en 50
 csdo sdo 0 10f
