@@ -13,14 +13,14 @@ The swing bench runs at fast process, 3.78 V and 85 C in every CI run, as the pr
 
 ## Amplifier (sp bench, extracted core)
 
-| Crossing | S21 at 10 GHz | Upper -3 dB | Largest S11 | Largest S22 | Least K, Lbr 0 to 50 pH | 20 log(1 + S11) at 5 GHz |
-|---|---|---|---|---|---|---|
-| fast_hot_low | 11.35 dB | 99.8 GHz | -19.4 dB | -13.9 dB | 19.7 | -0.31 dB |
-| fast_hot_high | 11.34 dB | 101.0 GHz | -19.6 dB | -13.9 dB | 20.0 | -0.31 dB |
-| slow_devices_fast_passives | **8.89 dB** | 70.1 GHz | -17.4 dB | -13.8 dB | 31.1 | -0.44 dB |
-| fast_devices_slow_passives | 13.43 dB | 109.9 GHz | -16.7 dB | -17.2 dB | 13.3 | +0.35 dB |
+| Crossing | S21 at 10 GHz | Upper -3 dB | Largest S11 | Largest S22 | Least K, Lbr 0 to 50 pH | Peaking, Lbr 40 / 50 pH | 20 log(1 + S11) at 5 GHz |
+|---|---|---|---|---|---|---|---|
+| fast_hot_low | 11.44 dB | 109.3 GHz | -18.5 dB | -13.9 dB | 13.7 | 0.28 / 0.34 dB | -0.31 dB |
+| fast_hot_high | 11.42 dB | 110.5 GHz | -18.7 dB | -13.9 dB | 14.0 | 0.31 / 0.37 dB | -0.31 dB |
+| slow_devices_fast_passives | **8.97 dB** | 79.3 GHz | -17.1 dB | -13.8 dB | 24.6 | 0 / 0 dB | -0.43 dB |
+| fast_devices_slow_passives | 13.56 dB | 121.6 GHz | -15.4 dB | -17.3 dB | 8.8 | 0.76 / 0.82 dB | +0.37 dB |
 
-Slow devices with fast passives miss the specification's 9 dB at 10 GHz by 0.11 dB and meet 70 GHz by 0.1 GHz. The gain there is 1.4 dB below slow_hot's 10.25 dB. We take the cause to be the bcs cap_cmim, which leave Cb smaller against the slow devices' base capacitance, so more of the drive is divided away, but we have not separated it from the other passives. The row cannot be kept in the configuration, because a row's `at` reaches only supply, temperature and parameters, not the passives' corner, so it is listed in signoff/pending. It belongs to the same cell problem as the upper -3 dB frequency at slow_hot.
+These figures are from the gain cell with Ce of 0.39 pF, Rs1 of 50 ohm and Rbs of 3.6 ohm. Slow devices with fast passives miss the specification's 9 dB at 10 GHz by 0.03 dB (8.89 dB with the cell before). The gain there is 1.4 dB below slow_hot's 10.36 dB. We take the cause to be the bcs cap_cmim, which leave Cb smaller against the slow devices' base capacitance, so more of the drive is divided away, but we have not separated it from the other passives. The row cannot be kept in the configuration, because a row's `at` reaches only supply, temperature and parameters, not the passives' corner, so it is listed in signoff/pending.
 
 ## Bias, taps and detectors
 
@@ -34,6 +34,8 @@ Slow devices with fast passives miss the specification's 9 dB at 10 GHz by 0.11 
 - Every block works at every crossing. The bias loop settles within the 10% row, the taps leave S21 where test_en low puts it, and the detector-ratio error stays under 0.04 dB.
 - The detector's sensitivity falls to 1.7 to 2.1 mV per dB when hot, below the 3.5 mV per dB budget, as at slow_hot. The comparator's offset is referred to gain through this sensitivity, so the residual offset counts for about twice as much there. The note on the detector's sensitivity at slow_hot gives the cause.
 - Settling reaches 0.17% at the strobe with fast devices and slow passives, over the 0.1% budget, and the common mode stays within 0.6 V +-0.1 V everywhere.
+
+The bias, tap and detector figures come from the gain cell before Ce, Rs1 and Rbs changed and from the detector before its pair bases moved to 0.50 vcc. We did not run them again.
 
 ## Comparator (comparator bench, nominal)
 

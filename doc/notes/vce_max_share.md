@@ -23,3 +23,7 @@ The means add up to the output's mean less the emitter's, which the supply fixes
 ## What would close it
 
 The sum has to come down, and the swing at the 1 dB point is set by the cell's current. We estimate that 5% less current takes some 30 mV off the sum and, with the DC shift above, would leave 10 to 15 mV of margin at the cost of about 0.25 dB of gain, which slow_hot cannot spare against its 10 dB budget. The row stays open at 1.516 V.
+
+## Length of the 20 GHz run
+
+The swing bench's 20 GHz runs end at 3 ns, before the peaks settle. In an 8 ns copy of the deck, Q2 of cell 1 reached 1.5159 V by 3 ns and 1.5192 V by 8 ns, still rising by about 0.3 mV a nanosecond, while Q0 fell from 1.443 to 1.416 V (swing bench deck, fast_cold, test_en low, extracted core). The string nodes behind Cd1 and Cby settle over several nanoseconds. The bench's 20 GHz figures therefore read a few millivolts low; a run long enough to settle would cost more than the whole swing bench does now.
