@@ -26,22 +26,22 @@ The amplifier rows below come from the drawn and extracted kobra_core (Magic, ca
 
 | Figure | Typical | Limit | Bench | View |
 |---|---|---|---|---|
-| S21 at 10 GHz | 11.20 dB | 9 dB or more | sp | extracted core |
-| Upper -3 dB frequency | 86.5 GHz | 70 GHz or more | sp | extracted core |
+| S21 at 10 GHz | 11.30 dB | 9 dB or more | sp | extracted core |
+| Upper -3 dB frequency | 98.6 GHz | 70 GHz or more | sp | extracted core |
 | Lower -3 dB frequency, bench bias tees | 0.10 GHz or less | 1 GHz or less | sp | extracted core |
-| Largest S11, 1 to 60 GHz | -17.1 dB | -8 dB or less | sp | extracted core |
+| Largest S11, 1 to 60 GHz | -16.4 dB | -8 dB or less | sp | extracted core |
 | Largest S22, 1 to 60 GHz | -15.6 dB | -8 dB or less | sp | extracted core |
-| Least Rollett K, 0.1 to 200 GHz, Lbr at 0 to 50 pH | 20.8 | above 1 (project row 1.2) | sp | extracted core |
-| Largest delta, 0.1 to 200 GHz | 0.15 | below 1 | sp | extracted core |
-| Gain of a 10 GHz tone, whole circuit | 11.16 dB | 9 dB or more | whole | extracted core |
+| Least Rollett K, 0.1 to 200 GHz, Lbr at 0 to 50 pH | 15.0 | above 1 (project row 1.2) | sp | extracted core |
+| Largest delta, 0.1 to 200 GHz | 0.16 | below 1 | sp | extracted core |
+| Gain of a 10 GHz tone, whole circuit | 11.25 dB | 9 dB or more | whole | extracted core |
 | Supply power, test mode off | 118.8 mW | 170 mW or less | whole | extracted core |
 | Largest sg13_lv terminal voltage, test_en toggle | 1.23 V | 1.32 V or less (project row) | whole | extracted core |
 | Largest sg13_lv terminal voltage, supply ramps | 1.20 V | 1.32 V or less (project row) | powerup | extracted core |
 | Self-test code at 5 GHz, -35 dBm | 14, read as 11.25 dB | | selftest | extracted core |
-| S21 at 5 GHz, test_en low | 11.33 dB | | selftest | extracted core |
-| Code against S21 at 5 GHz | 0.08 dB | 1 dB or less | selftest | extracted core |
-| 20 log(1 + S11) at 5 GHz | -0.01 dB | | selftest | extracted core |
-| S21 shift at 5 GHz, test_en high with mute low | 0.0002 dB | 0.1 dB or less (project row) | mute | extracted core |
+| S21 at 5 GHz, test_en low | 11.38 dB | | selftest | extracted core |
+| Code against S21 at 5 GHz | 0.13 dB | 1 dB or less | selftest | extracted core |
+| 20 log(1 + S11) at 5 GHz | 0.00 dB | | selftest | extracted core |
+| S21 shift at 5 GHz, test_en high with mute low | 0.0001 dB | 0.1 dB or less (project row) | mute | extracted core |
 | Detector-ratio error, worst of 20 samples | 0.20 dB | 1 dB or less | detector | extracted core as the bias load |
 | Residual comparator offset, worst of 20 samples | 0.49 dB (3.70 mV per dB at the preamp) | 1 dB or less | comparator | schematic |
 | Sum of the two, worst samples | 0.69 dB | 1 dB or less | detector, comparator | schematic |
@@ -57,11 +57,10 @@ The amplifier rows below come from the drawn and extracted kobra_core (Magic, ca
 
 At the other three corners (same run) every row above holds except these, which `signoff/pending` lists with their causes:
 
-- The upper -3 dB frequency at slow_hot, 52.5 GHz on the extracted core (63.8 GHz on the schematic). It is 72.0 GHz at slow_cold and 121.7 GHz at fast_cold.
-- The largest Vce, 1.505 to 1.516 V, on Q2 of the first cell at 20 GHz, and 1.524 V at fast process, 3.78 V and 85 C.
+- The largest Vce, 1.504 to 1.516 V, on Q2 of the first cell at 20 GHz, and 1.506 V at fast process, 3.78 V and 85 C. The stack sum leaves no shift of the DC shares with margin in every case.
 - The decision noise, 0.19 to 0.40 dB rms, an estimate.
 
-S21 at 10 GHz spans 10.25 dB (slow_hot) to 12.15 dB (fast_cold). The self-test code stays within 0.83 dB of S21 at every corner, worst at slow_cold (0.82 dB) and slow_hot (0.76 dB), where the detector's sensitivity is lowest. A CI run took 163 CPU minutes and 26 minutes on 8 cores, over the 150 CPU minutes aimed at. Its longest bench is selftest, about 10 CPU minutes a corner, and the 20 detector samples take an estimated 38 (one run of 1.9 minutes times 20).
+S21 at 10 GHz spans 10.36 dB (slow_hot) to 12.24 dB (fast_cold). The upper -3 dB frequency is 70.2 GHz at slow_hot, 86.7 GHz at slow_cold and 128.0 GHz at fast_cold, where S21 peaks 1.33 dB above its 10 GHz value. The self-test code stays within 0.37 dB of S21 at every corner, worst at slow_cold (0.37 dB) and slow_hot (0.31 dB). A CI run took 132 CPU minutes and 21 minutes on 8 cores. Its longest bench is selftest, about 8 CPU minutes a corner (480 to 520 s of analysis).
 
 ## Running it
 
@@ -83,7 +82,7 @@ Other targets:
 | `make build` | xschem netlists, the controller's Icarus image, the drawn core and the device lists of the benches |
 | `make core` | draws kobra_core in Magic from layout/kobra_core.tcl, with the kit's npn13G2 PCells, into build/layout/ |
 | `make pex` | extracts the drawn core and prints its S-parameter figures at typ next to the schematic core's |
-| `make crossings` | sp, bias, mute and detector once at the corner crossings of bench/crossings.toml, outside CI |
+| `make crossings` | sp, bias, mute, detector and comparator once at the corner crossings of bench/crossings.toml, outside CI |
 
 `.ci/run` installs what Debian supplies, builds, runs `make test`, then `signoff run` on signoff/core.toml and signoff/kobra.toml and prints `signoff/pending`.
 

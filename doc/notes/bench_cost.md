@@ -95,3 +95,15 @@ User CPU seconds of `signoff sim signoff/kobra.toml BENCH --corner C`, measured 
 | swing | slow_cold, at -20 and 85 C (`-j 2`) | not run | 824.3 |
 
 Taken over a CI run, the detector's 20 samples fall from about 46 to 40 CPU minutes, the five whole runs from about 32 to 19 and the five swing runs from about 39 to 34, about 24 minutes in all. The 163 CPU minutes of the last CI run would then become about 139.
+
+## Linear solver
+
+ngspice here is built with KLU, and the configuration's spice options now select it for every run. The noise and detnoise decks go back to Sparse with `.options sparse`, because ngspice refuses a noise analysis under KLU. We ran the same decks with both solvers, one at a time:
+
+| Deck | Sparse | KLU | Largest difference in the written results |
+|---|---|---|---|
+| whole, first 12 ns, typ | 81.9 s | 69.0 s | lv_vmax 1.20602 V against 1.206 V |
+| selftest sequence, first 100 ns, typ | 119.5 s | 103.5 s | 2.3e-15 |
+| sp, typ | | 11.4 s | 6.9e-9 in any S-parameter |
+
+The noise bench gave 5.648 dB at typ and detnoise 0.2686 dB rms, as under Sparse alone. A CI run with KLU and the bench changes above took 132 CPU minutes and 21 minutes of wall time on 8 cores (`.ci/run` on a clean clone), against 163 and 26 before.
