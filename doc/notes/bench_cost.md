@@ -106,4 +106,4 @@ ngspice here is built with KLU, and the configuration's spice options now select
 | selftest sequence, first 100 ns, typ | 119.5 s | 103.5 s | 2.3e-15 |
 | sp, typ | | 11.4 s | 6.9e-9 in any S-parameter |
 
-The noise bench gave 5.648 dB at typ and detnoise 0.2686 dB rms, as under Sparse alone. A CI run with KLU and the bench changes above took 132 CPU minutes and 21 minutes of wall time on 8 cores (`.ci/run` on a clean clone), against 163 and 26 before.
+The noise bench gave 5.648 dB at typ and detnoise 0.2686 dB rms, as under Sparse alone (both before the gain cell's Ce, Rs1 and Rbs changed). A CI run with KLU and the bench changes above took 132 CPU minutes and 21 minutes of wall time on 8 cores (`.ci/run` on a clean clone), against 163 and 26 before.
