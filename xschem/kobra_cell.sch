@@ -17,7 +17,7 @@ C {lab_pin.sym} 0 170 0 0 {name=l5 lab=e0}
 C {lab_pin.sym} 0 230 0 0 {name=l6 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=Ce model=cap_cmim w=32e-6 l=8e-6 m=1 spiceprefix=X}
 T {Ce 0.39 pF puts a zero near 80 GHz with Re, which lifts
-slow_hot more than it peaks fast_cold (1.3 dB with Lbr at 50 pH)} 240 360 0 0 0.2 0.2 {}
+slow_hot more than it peaks fast_cold (1.4 dB with Lbr at 50 pH)} 240 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 370 0 0 {name=l7 lab=e0}
 C {lab_pin.sym} 200 430 0 0 {name=l8 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=Cb model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
