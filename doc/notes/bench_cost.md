@@ -17,17 +17,17 @@ The deck ran gear at 10 ps, which is 20 points a period of the 5 GHz tone, and t
 | trapezoidal, xmu 0.4, 20 ps | 5035 | 15091 | -0.0669 | 10.972 | 0.121 |
 | trapezoidal, xmu 0.5 (plain), 20 ps | 5035 | 15314 | -0.0629 | 10.978 | 0.118 |
 
-The step of a tenth of the tone's period that serves the selftest sequence does not serve here. On 20 ps the true gain read at the ports rose by 0.04 dB and the ratio error by 0.047 dB, with xmu of 0.4 or without it, so the error is the trapezoidal rule's own and not its damping. A run on 16.7 ps with a shorter lead-in gave -0.064 dB, so the error does not grow smoothly between 13.3 and 16.7 ps, and we kept 12.5 ps for margin.
+The step of a tenth of the tone's period that serves the selftest sequence does not serve here. On 20 ps the true gain read at the ports rose by 0.04 dB and the ratio error by 0.047 dB, with xmu of 0.4 or without it, so the error is the trapezoidal rule's own and not its damping. A run on 16.7 ps with a shorter run-up gave -0.064 dB, so the error does not grow smoothly between 13.3 and 16.7 ps, and we kept 12.5 ps for margin.
 
-We also tried to shorten the 20 ns ahead of t0, in which the chain runs with the tone on as it would in the trial before. At typ a 5 ns lead-in moved the ratio error by less than 0.001 dB, but at slow_cold the gain stages still remember the lead-in when their muted offset is read (detector bench, slow_cold, nominal, trapezoidal on 12.5 ps, schematic):
+We also tried to shorten the 20 ns ahead of t0, in which the chain runs with the tone on as it would in the trial before. At typ a 5 ns run-up moved the ratio error by less than 0.001 dB, but at slow_cold the gain stages still remember the run-up when their muted offset is read (detector bench, slow_cold, nominal, trapezoidal on 12.5 ps, schematic):
 
-| Lead-in | ratio_error_signed_db | det_offset_mv | gs_offset_mv | settling_pct |
+| Run-up | ratio_error_signed_db | det_offset_mv | gs_offset_mv | settling_pct |
 |---|---|---|---|---|
 | 20 ns | -0.0407 | 0.975 | 9.65 | 0.081 |
 | 10 ns | -0.0380 | 0.895 | 7.30 | 0.082 |
 | 5 ns | -0.0359 | 0.808 | 4.83 | 0.084 |
 
-The muted gain-stage offset halves with a 5 ns lead-in, so the bench would no longer show the trial it stands for. The lead-in stays at 20 ns and the run at 100 ns.
+The muted gain-stage offset halves with a 5 ns run-up, so the bench would no longer show the trial it stands for. The run-up stays at 20 ns and the run at 100 ns.
 
 The finished bench holds the ratio error within 0.007 dB of the gear deck, nominal and on the first three mismatch samples (detector bench, schematic):
 
