@@ -214,6 +214,7 @@ razd az_det 0 1
 vazc azcs 0 dc $azCmp
 razc azcs az_cmp 200
 [join $holds \n]"]
+* KLU has no noise analysis
 .options sparse
 .control
 set num_threads=1
