@@ -33,7 +33,7 @@ The selftest time-out is set by the highest tone that `make selftest` accepts, w
 
 A CI run adds up to about 115 CPU minutes against the budget of 150, taking slow_hot as the slowest measured corner of each bench except selftest, which we ran there in 5.5 minutes. detector's 20 samples (about 34 minutes) and the five swing runs (33 minutes) are now the largest shares, and selftest takes about 22 minutes for its four corners, where the 13.7 and 15.3 minutes measured before at typ and fast_cold would make about 58.
 
-That estimate fell short: the last CI run took 163 CPU minutes. The changes to the detector, whole and swing benches take an estimated 24 minutes off it (see the note on the cost of those benches).
+That estimate fell short: the last CI run took 163 CPU minutes. The changes to the detector, whole and swing benches take an estimated 24 minutes off it (see the note on the cost of those benches). The next CI run, with those changes and the KLU solver, took 132 CPU minutes and 21 minutes of wall time on 8 cores, with 477 to 518 s of analysis in each selftest run (`.ci/run` on a clean clone).
 
 ## Detector bench after the buffered detector
 
