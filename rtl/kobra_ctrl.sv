@@ -34,6 +34,7 @@ module kobra_ctrl (
   logic [2:0] trial_bit, trial_bit_next;
   logic [4:0] code, code_next;        // kept bits and the bit on trial
   logic [4:0] decided;
+  logic       test_en_meta, test_en_sync;  // test_en after the first and second flop
 
   // NEXT STATE
   always_comb begin
@@ -43,7 +44,7 @@ module kobra_ctrl (
     code_next      = code;
     decided        = code;
 
-    if (!test_en) begin
+    if (!test_en_sync) begin
       state_next     = IDLE;
       count_next     = '0;
       trial_bit_next = 3'd4;
@@ -97,6 +98,18 @@ module kobra_ctrl (
           count_next = '0;
         end
       endcase
+    end
+  end
+
+  // SYNCHRONISER
+  // The tester moves test_en at any time, so the state machine sees it two flops later
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      test_en_meta <= 1'b0;
+      test_en_sync <= 1'b0;
+    end else begin
+      test_en_meta <= test_en;
+      test_en_sync <= test_en_meta;
     end
   end
 

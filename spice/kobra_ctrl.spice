@@ -5,7 +5,7 @@
 
 * INPUT BRIDGES
 ainputs [clk rst_n test_en cmp] [clk_d rst_n_d test_en_d cmp_d] kobra_ctrl_in
-.model kobra_ctrl_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
+.model kobra_ctrl_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
 
 * CONTROLLER
 * delay stands for the clock-to-output time of the flip-flops
@@ -28,7 +28,7 @@ aoutputs [dac_q31 dac_q30 dac_q29 dac_q28 dac_q27 dac_q26 dac_q25 dac_q24
 + dac_a15 dac_a14 dac_a13 dac_a12 dac_a11 dac_a10 dac_a9 dac_a8
 + dac_a7 dac_a6 dac_a5 dac_a4 dac_a3 dac_a2 dac_a1 dac_a0
 + mute_a az_det_a az_cmp_a strobe_a sdo_a done_a] kobra_ctrl_out
-.model kobra_ctrl_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p
+.model kobra_ctrl_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=50p t_fall=50p
 
 * OUTPUT DRIVERS
 xbuf_d0 d0 dac_a0 vddl gnd sg13g2_buf_1

@@ -7,6 +7,7 @@ module tb_kobra_ctrl;
   localparam int  SETTLE = 32;
   localparam int  TRIAL = 12;
   localparam int  SEQUENCE = 97;
+  localparam int  SYNC = 2;           // cycles of the test_en synchroniser
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -106,7 +107,7 @@ module tb_kobra_ctrl;
     runs++;
 
     @(negedge clk) test_en = 1'b1;
-    for (int step = 0; step < SEQUENCE + hold_cycles; step++) begin
+    for (int step = -SYNC; step < SEQUENCE + hold_cycles; step++) begin
       @(negedge clk);
       check_step(step, code);
       if (done === 1'b1 && first_done < 0) first_done = step;
@@ -116,7 +117,7 @@ module tb_kobra_ctrl;
     if (shifted != code) fail($sformatf("sdo gave code %0d, want %0d", shifted, code), SEQUENCE);
 
     test_en = 1'b0;
-    @(negedge clk);
+    repeat (SYNC + 1) @(negedge clk);
     if (done !== 1'b0) fail("done after test_en fell", SEQUENCE + hold_cycles);
     check_idle(SEQUENCE + hold_cycles, 1'b0);
     repeat (3) @(negedge clk);
@@ -125,9 +126,9 @@ module tb_kobra_ctrl;
   // ABORTED SEQUENCE
   task automatic run_aborted(input int cycles);
     @(negedge clk) test_en = 1'b1;
-    repeat (cycles) @(negedge clk);
+    repeat (SYNC + cycles) @(negedge clk);
     test_en = 1'b0;
-    @(negedge clk);
+    repeat (SYNC + 1) @(negedge clk);
     check_idle(cycles, 1'b0);
     if (sdo !== 1'b0) fail("sdo after abort", cycles);
     repeat (2) @(negedge clk);

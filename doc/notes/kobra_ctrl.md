@@ -22,9 +22,9 @@ The SPICE view `spice/kobra_ctrl.spice` has the ports clk rst_n test_en cmp d0 t
 
 ## Timing
 
-We count steps from the first rising edge that samples test_en high (step 0). The settle takes steps 0 to 31, and trial t (0 for the MSB) takes steps 32 + 12t to 43 + 12t in the order of the sequence table. cmp is sampled on the edge that ends the strobe cycle, which is also the edge that starts the next trial or the shift. The MSB and done appear in step 92 and the LSB in step 96, so the sequence takes 97 cycles.
+We count steps from the first rising edge on which the state machine sees test_en high (step 0), which is the third edge that samples it high. The settle takes steps 0 to 31, and trial t (0 for the MSB) takes steps 32 + 12t to 43 + 12t in the order of the sequence table. cmp is sampled on the edge that ends the strobe cycle, which is also the edge that starts the next trial or the shift. The MSB and done appear in step 92 and the LSB in step 96, so the sequence takes 97 cycles after the synchroniser and 99 in all.
 
-- test_en goes straight into the state machine with no synchroniser, so the tester must change it away from the rising clock edge.
+- test_en passes two flip-flops before the state machine sees it, so the tester may move it at any time, and the sequence starts two cycles after the first edge that samples it high.
 - Dropping test_en at any step returns every output to its idle level on the next edge.
 - A receiver samples sdo on the five rising edges after done rises, because each bit is put out just after the edge that starts its cycle.
 
@@ -32,9 +32,9 @@ We count steps from the first rising edge that samples test_en high (step 0). Th
 
 The RTL runs in ngspice through d_cosim and Icarus. `make rtl` builds `build/rtl/kobra_ctrl_cosim.vvp`, and the model line names it as `$ROOT/build/rtl/kobra_ctrl_cosim.vvp`. signoff replaces $ROOT in the deck and in every file that the deck includes. ngspice lowers the case of a path in sim_args, so signoff links the file into the run folder and passes the link.
 
-- The inputs pass through adc_bridge with a 0.6 V threshold and 10 ps of delay. They present no load, so a bench that needs the latch loaded must add that load itself.
+- The inputs pass through adc_bridge with a threshold of half of vddl and 10 ps of delay. They present no load, so a bench that needs the latch loaded must add that load itself.
 - The d_cosim delay of 100 ps stands for the clock-to-output time of the flip-flops.
-- Every output leaves through dac_bridge (0 to 1.2 V, 50 ps edges) and one sg13g2_inv_1 at transistor level on vddl. The wrapper inverts each output, so the pins carry the true levels.
+- Every output leaves through dac_bridge (0 V to vddl, 50 ps edges) and one kit cell at transistor level on vddl, sg13g2_buf_1 or, for the two autozero lines, sg13g2_inv_1. The wrapper inverts those two lines, so the pins carry the true levels.
 - A deck that instantiates a kit cell gets its netlist from signoff in cells.spice, so no configuration names the standard-cell file. `[spice] include` of that file also works, but ngspice then warns that sg13g2_inv_1 is defined twice, and every deck of the project would load the whole library.
 
 ## Results
