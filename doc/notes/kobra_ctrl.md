@@ -25,7 +25,7 @@ The SPICE view `spice/kobra_ctrl.spice` has the ports clk rst_n test_en cmp d0 t
 We count steps from the first rising edge on which the state machine sees test_en high (step 0), which is the third edge that samples it high. The settle takes steps 0 to 31, and trial t (0 for the MSB) takes steps 32 + 12t to 43 + 12t in the order of the sequence table. cmp is sampled on the edge that ends the strobe cycle, which is also the edge that starts the next trial or the shift. The MSB and done appear in step 92 and the LSB in step 96, so the sequence takes 97 cycles after the synchroniser and 99 in all.
 
 - test_en passes two flip-flops before the state machine sees it, so the tester may move it at any time, and the sequence starts two cycles after the first edge that samples it high.
-- Dropping test_en at any step returns every output to its idle level on the next edge.
+- Dropping test_en at any step returns every output to its idle level on the third edge that samples it low.
 - A receiver samples sdo on the five rising edges after done rises, because each bit is put out just after the edge that starts its cycle.
 
 ## SPICE view
