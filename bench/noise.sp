@@ -1,4 +1,4 @@
-KOBRA noise figure at 20 GHz, test mode off
+KOBRA noise figure from 5 to 70 GHz, test mode off
 .include $ROOT/spice/kobra_lines.spice
 .include $ROOT/spice/kobra_ctrl.spice
 .include $ROOT/spice/kobra_top.spice
@@ -30,7 +30,7 @@ rload pl 0 50 noisy=0
 
 .control
 set num_threads=1
-noise v(pl) vrf lin 1 20e9 20e9
+noise v(pl) vrf lin 14 5e9 70e9
 setplot noise1
 set wr_singlescale
 set wr_vecnames
