@@ -20,7 +20,7 @@ The swing bench runs at fast process, 3.78 V and 85 C in every CI run, as the pr
 | slow_devices_fast_passives | **8.97 dB** | 79.3 GHz | -17.1 dB | -13.8 dB | 24.6 | 0 / 0 dB | -0.43 dB |
 | fast_devices_slow_passives | 13.56 dB | 121.6 GHz | -15.4 dB | -17.3 dB | 8.8 | 0.76 / 0.82 dB | +0.37 dB |
 
-These figures are from the gain cell with Ce of 0.39 pF, Rs1 of 50 ohm and Rbs of 3.6 ohm. Slow devices with fast passives miss the specification's 9 dB at 10 GHz by 0.03 dB (8.89 dB with the cell before). The gain there is 1.4 dB below slow_hot's 10.36 dB. We take the cause to be the bcs cap_cmim, which leave Cb smaller against the slow devices' base capacitance, so more of the drive is divided away, but we have not separated it from the other passives. The row cannot be kept in the configuration, because a row's `at` reaches only supply, temperature and parameters, not the passives' corner, so it is listed in signoff/pending.
+These figures are from the gain cell with Ce of 0.39 pF, Rs1 of 50 ohm and Rbs of 3.6 ohm. Slow devices with fast passives miss the specification's 9 dB at 10 GHz by 0.03 dB (8.89 dB with the cell before). The gain there is 1.4 dB below slow_hot's 10.36 dB. We take the cause to be the bcs cap_cmim, which leave Cb smaller against the slow devices' base capacitance, so more of the drive is divided away, but we have not separated it from the other passives. The row cannot be kept in the configuration, because a row's `at` reaches only supply, temperature and parameters, not the passives' corner, so the miss is listed here and in the datasheet. The cell current there is 6.16 mA, against 6.23 mA at slow_hot (biasop deck, schematic bias paths), so the loss is not in the bias. The rppd terminations are about 10% low with bcs passives, and by our estimate from the termination's reflection that takes about 0.4 dB off the wave on the input line, where slow_hot's high terminations add about as much.
 
 ## Bias, taps and detectors
 
