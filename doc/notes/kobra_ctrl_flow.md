@@ -14,7 +14,7 @@ kobra_ctrl goes from its SystemVerilog to a routed and filled layout in the plat
 | Die and core | 140 by 140 um, core 100 by 100 um from (20, 20) | the power ring takes 17.5 um around the core |
 | Clock tree | clusters of 8 at most, buffers every 40 um | Liberty's fanout limit of 8 holds on clock nets |
 | Tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
-| Global routing | layer adjustment 0.3 | with the tracks above, routing takes a third of the time |
+| Global routing | layer adjustment 0.3 on Metal2 to Metal5 | |
 | Filler cells | sg13g2_fill_1 and sg13g2_fill_2 | decap cells break rule M1.b |
 | Metal fill | on | |
 | Seed | detailed router seed 7 | the only seed the flow takes |
@@ -70,8 +70,8 @@ All figures are from the routed and filled layout, run by `signoff sim signoff/k
 | sign-off of the three flow rows alone | 3 | 148 s | 112 s |
 | `make flow` | 2 | 139 s | 112 s |
 
-Detailed routing takes about half of the CPU (59 s user), global routing 23 s and the clock tree 7 s. Two and three threads gave the same wall time, because the detailed router converges in three iterations on a block this small.
+Detailed routing takes about half of the CPU (59 s user), global routing 23 s and the clock tree 7 s. Two and three threads gave the same wall time. Most steps run on one thread, and the detailed router used 1.3 cores on average with three.
 
 ## Failures on the way
 
-- The first run gave one fanout violation in the final report: the root clock buffer drove 16 leaf buffers against Liberty's limit of 8, with buffers every 100 um (flow bench, routed layout). The H-tree's branches on a 100 um core are shorter than that distance, so no buffer went between the root and the leaves. At 40 um the tree has three levels, 21 buffers and 0.52 ns of latency after the tree is built, and the violation is gone. 20 um also cleared it, with five levels.
+- The first run gave one fanout violation in the final report: the root clock buffer drove 16 leaf buffers against Liberty's limit of 8, with buffers every 100 um (flow bench, routed layout). The H-tree's branches on a 100 um core are shorter than that distance, so no buffer went between the root and the leaves. At 40 um the tree has three levels, 21 buffers and 0.52 ns of latency at the clock tree step, and the violation is gone. 20 um also cleared it, with five levels.
