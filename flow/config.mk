@@ -8,6 +8,7 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/kobra_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+# SDC_FILE is unset by the clock tree step, whose hook reads the SDC under this name
 export KOBRA_SDC = $(FLOW_DIR)/constraint.sdc
 
 # CORNERS
@@ -22,8 +23,8 @@ export CORE_AREA = 20 20 120 120
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 holds on the clock nets too. The core's H-tree branches are
-# shorter than 50 um, so only a shorter buffer distance keeps the root from driving 16 leaves.
+# Liberty's fanout limit of 8 holds on the clock nets too. The H-tree's branches on this
+# core are short, and only buffers every 40 um keep the root from driving all 16 leaf buffers.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 40
 export SKIP_CTS_REPAIR_TIMING = 1

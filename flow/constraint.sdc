@@ -32,7 +32,8 @@ set_output_delay {*}$outside -max 1.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 
 # ASYNCHRONOUS INPUT
-# test_en reaches only the synchroniser's first flop, which needs a bounded wire and no hold check
+# test_en reaches only the synchroniser's first flop, which needs a bounded wire and no hold check.
+# The input delay is there so that the port counts as constrained; the bound replaces its setup check.
 set_input_delay -clock clk 0.0 [get_ports test_en]
 set_max_delay 1.0 -ignore_clock_latency -from [get_ports test_en]
 set_false_path -hold -from [get_ports test_en]
