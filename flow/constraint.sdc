@@ -18,7 +18,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat [get_ports clk] $inputs]
 set_load 0.01 $outputs
 
 # PORT BUDGETS
-source /opt/signoff/sdc.tcl
+# signoff keeps its SDC helpers beside its command
+set signoff [exec readlink -f [lindex [auto_execok signoff] 0]]
+source [file join [file dirname [file dirname $signoff]] sdc.tcl]
 set outside [at_mean_arrival clk]
 
 set_input_delay {*}$outside -max 1.0 [get_ports rst_n]
