@@ -1,7 +1,6 @@
 set here [file dirname [info script]]
 source [file join $here rundeck.tcl]
 source [file join $here tone.tcl]
-source [file join $here compress.tcl]
 source [file join $here sparam.tcl]
 source [file join $here .. model fit.tcl]
 source [file join $here .. model fit_run.tcl]
@@ -278,7 +277,10 @@ proc main {} {
         lassign $result hz dbm model_db rfin rfout
         db20 [expr {$rfout / [fit::incident_v $dbm]}]
     }]
-    lassign [compression_point $model_levels $gains] model_ip1db model_op1db
+    # A soft law is compressed even at -30 dBm, so the 1 dB point is referred
+    # to the model's own small-signal S21 at the tone
+    set reference [lindex $results end 2]
+    lassign [fit::stepped_one_db $model_levels $gains $reference] model_ip1db model_op1db
 
     puts [format "s21_10g_db = %.4f" [sparam::s21_db_at $rows 10e9]]
     puts [format "model_s21_10g_db = %.4f" $model_10g]

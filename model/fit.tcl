@@ -298,6 +298,23 @@ proc fit::rapp {points} {
     return [list $gain_db [rapp_sat $op1db $smoothness] $smoothness]
 }
 
+# Input and output 1 dB points of a stepped drive, referred to the
+# small-signal gain at the tone
+proc fit::stepped_one_db {levels gains reference} {
+    set target [expr {$reference - 1.0}]
+    for {set k 1} {$k < [llength $levels]} {incr k} {
+        set g0 [lindex $gains [expr {$k - 1}]]
+        set g1 [lindex $gains $k]
+        if {$g1 <= $target && $g0 > $target} {
+            set p0 [lindex $levels [expr {$k - 1}]]
+            set p1 [lindex $levels $k]
+            set level [expr {$p0 + ($p1 - $p0) * ($g0 - $target) / ($g0 - $g1)}]
+            return [list $level [expr {$level + $target}]]
+        }
+    }
+    error "no 1 dB compression up to [lindex $levels end] dBm"
+}
+
 # Output 1 dB point of the law in dBm, whatever the gain
 proc fit::rapp_op1db {sat smoothness} {
     set linear [expr {$sat * (10 ** ($smoothness / 10.0) - 1) ** (1.0 / (2 * $smoothness))}]

@@ -9,6 +9,8 @@ namespace eval fit {
 
 proc fit::run_model {folder fit_folder tones} {
     variable root
+    set folder [file normalize $folder]
+    set fit_folder [file normalize $fit_folder]
     if {![file readable [file join $fit_folder kobra_fit.svh]]} {
         error "no kobra_fit.svh in $fit_folder"
     }

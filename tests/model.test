@@ -132,12 +132,15 @@ test model-run {S21 and the stepped 1 dB point of kobra_amp} -setup {
     set gains [lmap row [lrange $results 1 end] {
         expr {20 * log10([lindex $row 4] / [fit::incident_v [lindex $row 1]])}
     }]
-    source [file join $here .. bench compress.tcl]
-    lassign [compression_point $levels $gains] ip1db op1db
-    list [format %.3f [lindex $results 0 2]] [format %.2f $op1db] [format %.4f [expr {[lindex $results 0 3] / [fit::incident_v -60]}]]
+    lassign [fit::stepped_one_db $levels $gains [lindex $results 1 2]] ip1db op1db
+    list [format %.3f [lindex $results 0 2]] [format %.3f $op1db] [format %.4f [expr {[lindex $results 0 3] / [fit::incident_v -60]}]]
 } -cleanup {
     removeDirectory model_run
-} -result {10.000 5.90 1.1220}
+} -result {10.000 5.897 1.1220}
+
+test model-stepped-short {a drive that never compresses by 1 dB} -body {
+    fit::stepped_one_db {-30 -20 -10 0} {10 10 9.8 9.2} 10
+} -returnCodes error -match glob -result {no 1 dB compression*}
 
 # FAILURES
 test model-missing-table {a missing S-parameter table} -body {
