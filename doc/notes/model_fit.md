@@ -1,0 +1,86 @@
+# Real-number model of the amplifier and its fit
+
+kobra_amp gives the tone amplitude at rfin and at rfout for a tone frequency and an incident wave at rfin. Its small-signal S21 is a gain at 10 GHz times a product of poles and zeros, referred to its value at 10 GHz, and its output is compressed by Rapp's law on the output amplitude. The 1 dB point therefore lies at the same output power at every frequency, and the input 1 dB point follows from the gain there. The parameters are fitted at each corner by the model bench, which writes them to kobra_fit.svh. `make model` copies the four files into model/fit/CORNER/.
+
+## Equations
+
+With x the frequency in GHz and each factor taken as a squared magnitude,
+
+|H(x)|^2 = (x/fL)^2 / (1 + (x/fL)^2) · (1 + (x/fFz)^2) / (1 + (x/fFp)^2) · (1 + (x/fLz)^2) / (1 + (x/fLp)^2) · (1 + (x/fCe)^2) / (1 + (x/fC)^2) / ((1 - (x/f0)^2)^2 + (x/(f0 Q))^2)
+
+S21 in dB is GAIN_10G_DB + 20 log(|H(x)| / |H(10)|). For an incident amplitude a, the linear output is L = a · 10^(S21/20), and the output is
+
+rfout_v = L / (1 + (L / OUTPUT_SAT_V)^(2p))^(1/(2p)), p = SAT_SMOOTHNESS.
+
+rfin_v is a · 10^(MATCH_5G_DB/20) at every tone, so |1 + S11| is taken as its 5 GHz value. The model's functions s21_db(hz) and output_v(hz, incident) serve a bench and the top model alike.
+
+## Parameters
+
+| Parameter | Stands for | Fitted from |
+|---|---|---|
+| GAIN_10G_DB | S21 at 10 GHz, dB | model_sp, S21 from 20 MHz to 110 GHz |
+| LOW_CORNER_GHZ | high-pass of the coupling and the bench bias tees | model_sp |
+| FEED_POLE_GHZ, FEED_ZERO_GHZ | shelf of the Q0 base feed below 1 GHz | model_sp |
+| LOSS_POLE_GHZ, LOSS_ZERO_GHZ | shelf of the line loss | model_sp |
+| CE_ZERO_GHZ | zero of Ce in the emitter network | model_sp |
+| CELL_POLE_GHZ | pole of the cells and lines | model_sp |
+| LINE_PAIR_GHZ, LINE_PAIR_Q | complex pole pair of the lines near their cutoff | model_sp |
+| OUTPUT_SAT_V, SAT_SMOOTHNESS | Rapp's law at the output, V into 50 ohm | model_ramp |
+| S21_5G_DB | S21 at 5 GHz, dB | model_sp |
+| MATCH_5G_DB | 20 log\|1 + S11\| at 5 GHz | model_sp |
+| TAP_IN_GAIN, TAP_OUT_GAIN | voltage at each detector input over the voltage at rfin or rfout, 5 GHz | model_sp, .ac at 5 GHz |
+| DET_GAIN_PER_V2, DET_SAT_V | detector law at the gain stage's differential output | model_det |
+| DET_TAU_S | time to 63% of the first step of the detector output | model_det |
+| CMP_OFFSET_V | residual comparator offset, nominal | not measured, 0 |
+
+The detector law is out = DET_GAIN_PER_V2 a^2 / (1 + (a/DET_SAT_V)^6)^(1/3), with a the tone amplitude at the detector input. The parameter file states it in its header comment.
+
+## Runs and fits
+
+The bench runs three decks through the run's header and netlist, so the core is the extracted one.
+
+- model_sp is kobra_top with the DAC, comparator and controller taken out, test_en high, mute low and both detectors reset, between the bench bias tees. It runs .sp from 10 MHz to 200 GHz and an .ac at 5 GHz for the tap ratios. The deck is derived from spice/kobra_top.spice when the bench runs, so it follows the top level.
+- model_ramp is the same amplifier without the detectors, test_en low, with the swing bench's ramped 20 GHz drive from -31 to +2 dBm, read at 23 levels.
+- model_det is one kobra_det behind kobra_bias, its input driven at 5 GHz in nine steps from 2 to 30 mV, each held 6 ns, after az_det falls with the tone off.
+
+S21 is fitted by Levenberg-Marquardt on dB from 20 MHz to 110 GHz, with the points from 1 to 70 GHz weighted three times. The compression law keeps the transistors' small-signal gain (the mean of the first three levels, -30 to -26 dBm) and their 1 dB point, and only SAT_SMOOTHNESS is fitted to the whole curve. The detector law is fitted to the relative error of its output.
+
+The bench then compiles kobra_amp with the new file and drives it in Icarus. s21_error_db is |model S21 - transistor S21| at 10 GHz, and op1db_20g_dbm is the model's output at the 1 dB point of a drive stepped by 0.05 dB from -30 dBm at 20 GHz, referred to the model's own small-signal S21 there.
+
+## Figures
+
+Model bench, extracted core, one `signoff sim` run a corner (the runs of `make model`):
+
+| Figure | typ | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| op1db_20g_dbm, model | 6.643 | 5.568 | 7.481 | 6.690 |
+| Output 1 dB point at 20 GHz, transistors (model_ramp) | 6.643 | 5.568 | 7.481 | 6.691 |
+| s21_error_db | 0.0059 | 0.0009 | 0.0080 | 0.0023 |
+| Worst model error, 1 to 70 GHz, dB | 0.058 | 0.037 | 0.044 | 0.052 |
+| S21 at 10 GHz, transistors, dB | 11.309 | 10.364 | 12.242 | 10.970 |
+| Worst error of the compression law over the ramp, dB | 0.127 | 0.080 | 0.194 | 0.137 |
+| Worst error of the detector law, 2 to 30 mV | 1.4% | 0.6% | 3.6% | 2.8% |
+| DET_TAU_S, ns | 1.10 | 1.25 | 0.98 | 1.28 |
+
+The transistor 1 dB point of model_ramp reads 0.2 to 0.3 dB below the swing bench's (6.9 dBm at typ). The swing bench refers its gain to its levels at -20, -16 and -12 dBm, where model_ramp already shows 0.02 to 0.12 dB of compression, so its reference is lower and its 1 dB point later.
+
+The fit of the line-loss shelf comes out with its pole and zero within 2% of each other at every corner. The droop from 1 to 60 GHz is carried by the cell pole and the Ce zero instead, so the shelf has no weight at these corners.
+
+## CPU
+
+User CPU seconds of `signoff sim signoff/kobra.toml model --corner C`, measured with GNU time, two runs of ours going at a time on the shared machine:
+
+| Corner | typ | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| CPU, s | 43.2 | 37.9 | 52.4 | 41.1 |
+
+The S21 fit takes about 7 s of each run. A CI run spends about 3 CPU minutes on the four corners, and as much again on the planted fault. The bench's time-out is 5 minutes, about six times the longest run.
+
+## Failures met
+
+- The first sp deck stopped on a singular matrix at node sdo, which only a capacitor held. The deck now ends sdo and done in resistors (model bench, typ, extracted core).
+- The ramp stalled at fast_cold and slow_cold with "Timestep too small" in the bias generator's sink QK1 at the first time point. Without the detectors the gain-stage bias lines ibgs_i and ibgs_o were open. They are now loaded by PMOS diodes as the gain stages load them, and the preamp's line ibpre as the preamp loads it (model bench, fast_cold and slow_cold, extracted core).
+- The detector law gain a^2 / (1 + (a/sat)^2) missed the typ points by -10% to +12% from 2 to 30 mV, because the gain stage clips near 0.6 V and the knee is sharper than a squarer's own. The sixth-power law holds within 1.4% there (model bench, typ, extracted core).
+- A Rapp law with its gain, saturation and smoothness all free put the model's 1 dB point 0.16 dB above the transistors' at typ (6.888 against 6.732 dBm), with the law within 0.10 dB of the ramp. The law now keeps the transistors' gain and 1 dB point and fits only its smoothness (model bench, typ, extracted core).
+- With the planted fault, the law is soft enough to compress at -30 dBm already, and the model's stepped drive, referred to its first levels, read 1.41 dBm against the law's -0.12 dBm. The model's 1 dB point is now referred to its own small-signal S21 at the tone (model bench with the fault, typ, extracted core).
+- With the planted fault at fast_cold the ramp stalls at 9.9 ns, near +2 dBm, on a 3e-24 s step in the bias generator's QS1, so the fault leaves the row unmeasured there. It misses the row at the other three corners, with -0.12 dBm at typ, -3.43 dBm at slow_hot and -3.69 dBm at slow_cold (model bench with the fault, extracted core). At typ it misses by 0.12 dB only.
