@@ -250,7 +250,7 @@ proc main {} {
         "Detector law: out = DET_GAIN_PER_V2 a^2 / (1 + (a / DET_SAT_V)^6)^(1/3), out the change of" \
         "the gain stage's differential output, a the tone amplitude at the detector input." \
         "DET_TAU_S is the time to 63% of the first step of that output." \
-        "CMP_OFFSET_V is 0: the nominal comparator has no offset, and its mismatch is the comparator bench's."] $values
+        "CMP_OFFSET_V is 0, not measured here: the nominal comparator is symmetric, and the comparator bench gives its mismatch."] $values
 
     # MODEL AGAINST THE RUNS
     set band {}
@@ -297,7 +297,7 @@ proc main {} {
     puts [format "tap_in_gain = %.5f" [dict get $small tap_in]]
     puts [format "tap_out_gain = %.5f" [dict get $small tap_out]]
 
-    # ramp and model points for the long records
+    # transistor points for the long records
     set handle [open [file join $env(SIGNOFF_DIR) ramp_points.txt] w]
     foreach point $ramp {
         puts $handle $point

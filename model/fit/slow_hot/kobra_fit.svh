@@ -4,7 +4,7 @@
 // Detector law: out = DET_GAIN_PER_V2 a^2 / (1 + (a / DET_SAT_V)^6)^(1/3), out the change of
 // the gain stage's differential output, a the tone amplitude at the detector input.
 // DET_TAU_S is the time to 63% of the first step of that output.
-// CMP_OFFSET_V is 0: the nominal comparator has no offset, and its mismatch is the comparator bench's.
+// CMP_OFFSET_V is 0, not measured here: the nominal comparator is symmetric, and the comparator bench gives its mismatch.
 localparam real GAIN_10G_DB = 10.363;
 localparam real LOW_CORNER_GHZ = 0.183711;
 localparam real FEED_POLE_GHZ = 0.18371;
