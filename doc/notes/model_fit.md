@@ -1,6 +1,6 @@
 # Real-number model of the amplifier and its fit
 
-kobra_amp gives the tone amplitude at rfin and at rfout for a tone frequency and an incident wave at rfin. Its small-signal S21 is a gain at 10 GHz times a product of poles and zeros, referred to its value at 10 GHz, and its output is compressed by Rapp's law on the output amplitude. The 1 dB point therefore lies at the same output power at every frequency, and the input 1 dB point follows from the gain there. The parameters are fitted at each corner by the model bench, which writes them to kobra_fit.svh. `make model` copies the four files into model/fit/CORNER/.
+kobra_amp gives the tone amplitude at rfin and at rfout for a tone frequency and an incident wave at rfin. Its small-signal S21 is a gain at 10 GHz times a product of poles and zeros, referred to its value at 10 GHz, and its output is compressed by Rapp's law on the output amplitude. The 1 dB point therefore lies at the same output power at every frequency, and the input 1 dB point follows from the gain there. The parameters are fitted at each corner by the model bench, which writes them to kobra_fit.svh. `make model` runs the bench at the four corners, copies the four files into model/fit/CORNER/, and writes the model's gain compression at 1, 10, 20 and 40 GHz (build/model/compression.csv) and the transistor points of the 20 GHz ramp (build/model/transistor_20g.csv).
 
 ## Equations
 
