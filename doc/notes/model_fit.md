@@ -64,7 +64,7 @@ Model bench, extracted core, one `signoff sim` run a corner (the runs of `make m
 
 The transistor 1 dB point of model_ramp reads 0.2 to 0.3 dB below the swing bench's (6.9 dBm at typ). The swing bench refers its gain to its levels at -20, -16 and -12 dBm, where model_ramp already shows 0.02 to 0.12 dB of compression, so its reference is lower and its 1 dB point later.
 
-The fit of the line-loss shelf comes out with its pole and zero within 2% of each other at every corner. The droop from 1 to 60 GHz is carried by the cell pole and the Ce zero instead, so the shelf has no weight at these corners.
+At typ, slow_hot and slow_cold the fit puts the line-loss shelf's pole and zero within 2% of each other, so the shelf has no weight there and the droop from 1 to 60 GHz is carried by the cell pole and the Ce zero. At fast_cold the fit moves the shelf below 1 GHz, where its zero at 0.74 GHz cancels the feed zero and its pole at 1.0 GHz shapes the feed's roll-off. The names of these four parameters therefore say what they were meant for, not what each fit makes of them.
 
 ## CPU
 
