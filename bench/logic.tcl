@@ -8,20 +8,26 @@ if {[info exists env(SIGNOFF_DIR)]} {
 }
 file mkdir $work
 
+set corners {typ slow_hot fast_cold slow_cold}
+
 # Compile and run one bench, and return the count that it prints last
 # Any compile error, crash or missing count stops the script with a non-zero exit.
-proc run_bench {top figure} {
+proc run_bench {top figure name sources {options {}} {arguments {}}} {
     global root work
-    set sources [list [file join $root rtl kobra_ctrl.sv] [file join $root tests logic $top.sv]]
-    set image [file join $work $top.vvp]
-    set log [file join $work $top.log]
+    set paths [list [file join $root rtl kobra_ctrl.sv]]
+    foreach source $sources {
+        lappend paths [file join $root {*}[file split $source]]
+    }
+    lappend paths [file join $root tests logic $top.sv]
+    set image [file join $work $name.vvp]
+    set log [file join $work $name.log]
 
-    if {[catch {exec iverilog -g2012 -s $top -o $image {*}$sources 2>@1} message]} {
-        puts stderr "$top does not compile:\n$message"
+    if {[catch {exec iverilog -g2012 -s $top {*}$options -o $image {*}$paths 2>@1} message]} {
+        puts stderr "$name does not compile:\n$message"
         exit 1
     }
-    if {[catch {exec vvp -n $image >$log 2>@1} message]} {
-        puts stderr "$top did not run to its end: $message (log in $log)"
+    if {[catch {exec vvp -n $image {*}$arguments >$log 2>@1} message]} {
+        puts stderr "$name did not run to its end: $message (log in $log)"
         exit 1
     }
 
@@ -34,15 +40,26 @@ proc run_bench {top figure} {
         }
     }
     if {![regexp -line "^$figure = (\\d+)\$" $text -> count]} {
-        puts stderr "$top printed no $figure (log in $log)"
+        puts stderr "$name printed no $figure (log in $log)"
         exit 1
     }
     return $count
 }
 
 # BENCHES
-set failures [run_bench tb_kobra_ctrl failures]
-set unknowns [run_bench tb_reset reset_unknowns]
+set failures [run_bench tb_kobra_ctrl failures tb_kobra_ctrl {}]
+set unknowns [run_bench tb_reset reset_unknowns tb_reset {}]
+
+# The controller with the self-test model, once with each corner's fitted parameters
+foreach corner $corners {
+    set fit [file join $root model fit $corner]
+    if {![file readable [file join $fit kobra_fit.svh]]} {
+        puts stderr "no fitted parameters for $corner in $fit"
+        exit 1
+    }
+    incr failures [run_bench tb_model failures tb_model_$corner {model/kobra_selftest.sv} \
+        [list -I $fit] [list +corner=$corner]]
+}
 
 puts "failures = $failures"
 puts "reset_unknowns = $unknowns"
