@@ -110,10 +110,13 @@ module kobra_selftest (
     return law_target[side] + (law_from[side] - law_target[side]) * $exp(-elapsed_s / DET_TAU_S);
   endfunction
 
+  // Real nets start as NaN before their drivers run, so a squarer that holds one
+  // restarts from its new target, settled.
   task automatic retarget(input int side, input real amplitude);
     law_from[side] = squarer_now(side);
     law_since[side] = $realtime;
     law_target[side] = square_law(amplitude);
+    if (law_from[side] != law_from[side]) law_from[side] = law_target[side];
   endtask
 
   always @(detector_in_v) retarget(INPUT, detector_in_v);
@@ -156,13 +159,15 @@ module kobra_selftest (
   always @(posedge az_cmp) stored_valid = 1'b0;
 
   // LATCH
-  // A strobe in autozero, or with no single DAC tap on, leaves the latch undecided
+  // A strobe in autozero, with no single DAC tap on or with no number at the preamp leaves the latch undecided
   always @(posedge strobe) begin
     logic decision;
-    if (az_cmp !== 1'b0 || !stored_valid || one_hot_code(dac) < 0)
+    real difference;
+    difference = one_hot_code(dac) < 0 ? 0.0 : preamp_now(one_hot_code(dac)) - stored_preamp;
+    if (az_cmp !== 1'b0 || !stored_valid || one_hot_code(dac) < 0 || difference != difference)
       decision = 1'bx;
     else
-      decision = preamp_now(one_hot_code(dac)) - stored_preamp > CMP_OFFSET_V;
+      decision = difference > CMP_OFFSET_V;
     cmp <= #(LATCH_DELAY_NS) decision;
   end
 
