@@ -10,7 +10,7 @@ Each squarer output, referred to its gain-stage output, follows
 
 F(a) = DET_GAIN_PER_V2 a² / (1 + (a / DET_SAT_V)²)
 
-and moves toward F of its present input with the single time constant DET_TAU_S. The settling is computed in closed form from the time of the last input change, so the model needs no time step.
+and moves toward F of its present input with the single time constant DET_TAU_S. The settling is computed in closed form from the time of the last input change, so the model needs no time step. The taps hold their 5 GHz ratios whatever the tone, because the fit gives them at 5 GHz only.
 
 - az_det stores both squarer outputs on its falling edge. While az_det is high the gain stages see no signal. After it falls each stage gives F(t) less the stored value plus its own offset, held within plus or minus GAIN_STAGE_LINEAR_V.
 - The DAC takes the output stage through r(n) = 10^(-0.05 n) and the replica takes the input stage through r(4) = 10^(-0.2), because the replica string is a copy of the DAC string with tap 4 on.
