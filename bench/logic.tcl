@@ -6,43 +6,81 @@ if {[info exists env(SIGNOFF_DIR)]} {
 } else {
     set work [file join $root build logic]
 }
-file mkdir $work
 
-# Compile and run one bench, and return the count that it prints last
+set corners {typ slow_hot fast_cold slow_cold}
+
+# COUNTS
+# The count that a bench's log prints last, as "figure = N"; no log or no count is an error
+proc log_count {log figure} {
+    if {![file readable $log]} {
+        error "no log $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set counts [regexp -all -line -inline "^$figure = (\\S*)\$" $text]
+    if {[llength $counts] == 0} {
+        error "$log prints no $figure"
+    }
+    set count [lindex $counts end]
+    if {![string is digit -strict $count]} {
+        error "$log prints $figure = $count, not a count"
+    }
+    return $count
+}
+
+# Compile and run one bench, and return its count
 # Any compile error, crash or missing count stops the script with a non-zero exit.
-proc run_bench {top figure} {
+proc run_bench {top figure name sources {options {}} {arguments {}}} {
     global root work
-    set sources [list [file join $root rtl kobra_ctrl.sv] [file join $root tests logic $top.sv]]
-    set image [file join $work $top.vvp]
-    set log [file join $work $top.log]
+    set paths [list [file join $root rtl kobra_ctrl.sv]]
+    foreach source $sources {
+        lappend paths [file join $root {*}[file split $source]]
+    }
+    lappend paths [file join $root tests logic $top.sv]
+    set image [file join $work $name.vvp]
+    set log [file join $work $name.log]
 
-    if {[catch {exec iverilog -g2012 -s $top -o $image {*}$sources 2>@1} message]} {
-        puts stderr "$top does not compile:\n$message"
+    if {[catch {exec iverilog -g2012 -s $top {*}$options -o $image {*}$paths 2>@1} message]} {
+        puts stderr "$name does not compile:\n$message"
         exit 1
     }
-    if {[catch {exec vvp -n $image >$log 2>@1} message]} {
-        puts stderr "$top did not run to its end: $message (log in $log)"
+    if {[catch {exec vvp -n $image {*}$arguments >$log 2>@1} message]} {
+        puts stderr "$name did not run to its end: $message (log in $log)"
         exit 1
     }
 
     set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
+    foreach line [split [read $channel] \n] {
         if {[regexp {^(FAIL|UNKNOWN)} $line]} {
             puts stderr $line
         }
     }
-    if {![regexp -line "^$figure = (\\d+)\$" $text -> count]} {
-        puts stderr "$top printed no $figure (log in $log)"
+    close $channel
+    if {[catch {log_count $log $figure} count]} {
+        puts stderr $count
         exit 1
     }
     return $count
 }
 
 # BENCHES
-set failures [run_bench tb_kobra_ctrl failures]
-set unknowns [run_bench tb_reset reset_unknowns]
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    file mkdir $work
+    set failures [run_bench tb_kobra_ctrl failures tb_kobra_ctrl {}]
+    set unknowns [run_bench tb_reset reset_unknowns tb_reset {}]
 
-puts "failures = $failures"
-puts "reset_unknowns = $unknowns"
+    # The controller with the self-test model, once with each corner's fitted parameters
+    foreach corner $corners {
+        set fit [file join $root model fit $corner]
+        if {![file readable [file join $fit kobra_fit.svh]]} {
+            puts stderr "no fitted parameters for $corner in $fit"
+            exit 1
+        }
+        incr failures [run_bench tb_model failures tb_model_$corner {model/kobra_selftest.sv} \
+            [list -I $fit] [list +corner=$corner]]
+    }
+
+    puts "failures = $failures"
+    puts "reset_unknowns = $unknowns"
+}
