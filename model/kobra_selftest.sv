@@ -19,7 +19,6 @@ module kobra_selftest (
   localparam int  REPLICA_CODE = 4;             // the replica string's fixed tap, 10^(-0.2)
   localparam real MUTE_LEAK_IN = 0.177;         // 100 ohm switch against 577 ohm and the port's 25 ohm, over the unmuted 0.806
   localparam real MUTE_LEAK_OUT = 0.195;        // 100 ohm switch against the divider's 537 ohm, over the unmuted 0.403
-  localparam real GAIN_STAGE_LINEAR_V = 0.3;    // budgeted linear range; the model holds the stage there
   localparam real GAIN_STAGE_OFFSET_IN_V = 40e-3;
   localparam real GAIN_STAGE_OFFSET_OUT_V = -40e-3;
   localparam real LATCH_DELAY_NS = 1.0;         // resolve time the latch is sized for at slow_cold
@@ -28,8 +27,9 @@ module kobra_selftest (
   localparam int OUTPUT = 1;
 
   // STATIC EQUATIONS
+  // The fitted law is read at the gain stage's output, so it carries the stage's own compression
   function automatic real square_law(input real amplitude);
-    return DET_GAIN_PER_V2 * amplitude ** 2 / (1.0 + (amplitude / DET_SAT_V) ** 2);
+    return DET_GAIN_PER_V2 * amplitude ** 2 / (1.0 + (amplitude / DET_SAT_V) ** 6) ** (1.0 / 3.0);
   endfunction
 
   function automatic real tap_gain(input int side);
@@ -40,13 +40,8 @@ module kobra_selftest (
     return side == INPUT ? MUTE_LEAK_IN : MUTE_LEAK_OUT;
   endfunction
 
-  // The stage is linear up to its range and held there, offset included
   function automatic real gain_stage(input int side, input real signal);
-    real output_v;
-    output_v = signal + (side == INPUT ? GAIN_STAGE_OFFSET_IN_V : GAIN_STAGE_OFFSET_OUT_V);
-    if (output_v > GAIN_STAGE_LINEAR_V) output_v = GAIN_STAGE_LINEAR_V;
-    if (output_v < -GAIN_STAGE_LINEAR_V) output_v = -GAIN_STAGE_LINEAR_V;
-    return output_v;
+    return signal + (side == INPUT ? GAIN_STAGE_OFFSET_IN_V : GAIN_STAGE_OFFSET_OUT_V);
   endfunction
 
   function automatic real string_ratio(input int code);
@@ -67,12 +62,12 @@ module kobra_selftest (
   endfunction
 
   // The rfout amplitude at which the latch turns high at this code, or -1 where none does.
-  // The search spans 20 dB below to 40 dB above rfin, because far beyond DET_SAT_V the
+  // The search spans 20 dB either side of rfin, because far beyond DET_SAT_V the
   // muted and unmuted squarer outputs meet again.
   function automatic real balance_rfout_v(input int code, input real rfin);
     real low, high, middle;
     low = 0.1 * rfin;
-    high = 100.0 * rfin;
+    high = 10.0 * rfin;
     if (preamp_signal(code, rfin, high) <= CMP_OFFSET_V) return -1.0;
     if (preamp_signal(code, rfin, low) > CMP_OFFSET_V) return 0.0;
     repeat (60) begin

@@ -72,10 +72,16 @@ module tb_model;
         fail($sformatf("edge of code %0d at %0.3f dB, not near %0.3f dB", n, edge_db[n], 4.0 + 0.5 * n + MATCH_5G_DB));
   endtask
 
+  // The search itself on the static equations, because far above the range the
+  // squarers saturate and the code falls back
   function automatic int expected_code(input real s21_db);
+    real rfin, rfout;
     int code = 0;
-    for (int n = 1; n < 32; n++)
-      if (edge_db[n] <= s21_db) code = n;
+    rfin = incident_v * 10.0 ** (MATCH_5G_DB / 20.0);
+    rfout = incident_v * 10.0 ** (s21_db / 20.0);
+    for (int bit_index = 4; bit_index >= 0; bit_index--)
+      if (selftest.preamp_signal(code | (1 << bit_index), rfin, rfout) > CMP_OFFSET_V)
+        code = code | (1 << bit_index);
     return code;
   endfunction
 
