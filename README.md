@@ -83,12 +83,17 @@ Other targets:
 | `make core` | draws kobra_core in Magic from layout/kobra_core.tcl, with the kit's npn13G2 PCells, into build/layout/ |
 | `make pex` | extracts the drawn core and prints its S-parameter figures at typ next to the schematic core's |
 | `make crossings` | sp, bias, mute, detector and comparator once at the corner crossings of bench/crossings.toml, outside CI |
+| `make model` | the model bench at the four corners, which fits the real-number model to the block runs, copies each corner's parameters into model/fit/, and writes the model's long records (compression at 1, 10, 20 and 40 GHz) into build/model/ |
+| `make model-codes` | the code against S21 from 4 to 19.5 dB through the whole model at each corner, into build/model/ |
+| `make logic` | the logic bench: the controller with the self-test model at each corner's parameters, and the reset test |
+| `make flow` | the kit's stock OpenROAD flow for kobra_ctrl, into build/flow/ |
+| `make datasheet` | the datasheet's plots in doc/figures/, from the last `make signoff` run and the records of `make model` and `make model-codes` |
 
 `.ci/run` installs what Debian supplies, builds, runs `make test`, then `signoff run` on signoff/core.toml and signoff/kobra.toml and prints `signoff/pending`.
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, Magic, Tcl 8.6 with tcllib, GNU make, a Python with the klayout module as `$PYTHON_EXE` (for the kit's npn13G2 PCell), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. signoff judges every row of the specification over the corners and mismatch samples. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `signoff/pending` holds with the best figure of each open row.
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, Magic, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (for the controller's flow), Tcl 8.6 with tcllib, GNU make, a Python with the klayout module as `$PYTHON_EXE` (for the kit's npn13G2 PCell and the picture of the core), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `make datasheet` also needs gnuplot with its cairo terminals (Debian's gnuplot-nox). signoff judges every row of the specification over the corners and mismatch samples. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `signoff/pending` holds with the best figure of each open row.
 
 ## Layout of the repository
 
@@ -98,7 +103,9 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim
 | spice/ | kobra_lines (lumped lines, Le and Lbr), kobra_core (the LVS schematic of the drawn core), kobra_ctrl (co-simulation view), kobra_top |
 | layout/ | kobra_core.tcl, the Magic script that draws the core, and kit_gds.py, which writes the kit's npn13G2 PCells and adds EXTBlock to Magic's rppd |
 | rtl/ | kobra_ctrl.sv and its d_cosim wrapper |
+| model/ | the real-number model (kobra_amp, kobra_selftest, kobra_model), its fit, and the fitted parameters of each corner (model/fit/, written by `make model`) |
+| flow/ | the OpenROAD flow configuration, constraints and driver script of kobra_ctrl |
 | bench/ | ngspice decks and the Tcl measurement scripts |
 | signoff/ | the locked limits, the configurations of the whole circuit (kobra.toml) and of the drawn core (core.toml), and the pending list |
 | tests/ | tests of the scripts (`*.test`), their inputs (cases/), logic benches (logic/) and planted faults (faults/) |
-| doc/ | design review, corner crossings, design notes |
+| doc/ | datasheet with its plots and their generator, design review, corner crossings, design notes |
