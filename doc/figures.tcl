@@ -147,20 +147,30 @@ plot '$file' using 1:2 with linespoints lw 2 pt 7 ps 0.6 lc rgb '#1b6ca8'
 
 # COMPRESSION AT 20 GHZ, MODEL AND TRANSISTORS
 set c_plots {}
+set model_rows [read_csv [file join $model compression.csv]]
+set transistor_rows [read_csv [file join $model transistor_20g.csv]]
 foreach corner $corners {
     set colour [dict get $colours $corner]
     set lines {}
-    foreach row [read_csv [file join $model compression_$corner.csv]] {
-        if {abs([dict get $row frequency_ghz] - 20.0) < 1e-6} {
+    foreach row $model_rows {
+        if {[dict get $row corner] eq $corner && abs([dict get $row frequency_ghz] - 20.0) < 1e-6} {
             lappend lines "[dict get $row input_dbm] [dict get $row output_dbm]"
         }
+    }
+    if {[llength $lines] == 0} {
+        error "no model compression at 20 GHz for $corner"
     }
     set file [file join $data compression_$corner.dat]
     write_file $file [join $lines \n]\n
     lappend c_plots "'$file' using 1:2 with lines lw 2 lc rgb '$colour' title '$corner, model'"
     set lines {}
-    foreach row [read_csv [file join $model transistor_20g_$corner.csv]] {
-        lappend lines "[dict get $row input_dbm] [dict get $row output_dbm]"
+    foreach row $transistor_rows {
+        if {[dict get $row corner] eq $corner} {
+            lappend lines "[dict get $row input_dbm] [dict get $row output_dbm]"
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "no transistor points at 20 GHz for $corner"
     }
     set file [file join $data transistor_20g_$corner.dat]
     write_file $file [join $lines \n]\n
@@ -191,11 +201,13 @@ foreach corner $corners {
 set file [file join $data codes_transistors.dat]
 write_file $file [join $lines \n]\n
 lappend g_plots "'$file' using 1:2 with points pt 5 ps 1.0 lc rgb '#000000' title 'transistors, each corner'"
+lappend g_plots "floor(2 * (x - 4)) with lines dt 2 lc rgb '#999999' title 'threshold at 4 + 0.5 n dB'"
 gnuplot "[header [file join $out code_gain.png] {Self-test code against S21 at 5 GHz} 680 420]
 set xlabel 'S21 at 5 GHz (dB)'
 set ylabel 'Code'
-set xrange \[3:20\]
+set xrange \[4:20\]
 set yrange \[-1:32\]
+set samples 1601
 set key inside left top
 plot [join $g_plots {, }]
 "
