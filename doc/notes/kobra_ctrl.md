@@ -44,12 +44,12 @@ The RTL runs in ngspice through d_cosim and Icarus. `make rtl` builds `build/rtl
 | logic bench, Icarus | failures, all three benches and four corners | 0 |
 | logic bench, Icarus | reset_unknowns | 0 |
 | logic bench, Icarus | user CPU, whole bench | 0.96 s |
-| logic bench with the sdo order fault, Icarus | failures | 352 |
+| logic bench with the sdo order fault, Icarus | failures | 393 |
 | ctrl bench, typ, schematic | code (cmp high for codes of 21 or less) | 21 |
 | ctrl bench, slow_hot, schematic | code | 21 |
 | ctrl bench, fast_cold, schematic | code | 21 |
 | ctrl bench, slow_cold, schematic | code | 21 |
 
-The logic bench runs the controller three ways. tb_kobra_ctrl checks every line in every cycle against the sequence table with an ideal comparator, tb_reset checks the outputs in and after reset, and tb_model runs the controller with the real-number self-test path at each corner's fitted parameters, either side of every code edge, with test_en moved across the clock edge and dropped mid-sequence. The note "Self-test model" gives its checks and figures. With test_en 2, 0.5 or 0.01 ns before a rising edge done rose 94 edges after it, with test_en 0.01 to 2 ns after the edge 95, and with test_en at the edge itself 94 in Icarus, with the same code every time (logic bench, stand-in parameters).
+The logic bench runs the controller three ways. tb_kobra_ctrl checks every line in every cycle against the sequence table with an ideal comparator, tb_reset checks the outputs in and after reset, and tb_model runs the controller with the real-number self-test path at each corner's fitted parameters, either side of every code edge, with test_en moved across the clock edge and dropped mid-sequence. The note "Self-test model" gives its checks and figures. With test_en 2, 0.5 or 0.01 ns before a rising edge done rose 94 edges after it, with test_en 0.01 to 2 ns after the edge 95, and with test_en at the edge itself 94 in Icarus, with the same code every time (logic bench, fitted parameters at each corner).
 
 The ctrl bench takes 75 to 90 s of CPU at each corner. At transistor level sdo and done follow the clock edge by 0.18 ns at typ.
