@@ -2,6 +2,7 @@ set here [file dirname [info script]]
 source [file join $here rundeck.tcl]
 source [file join $here tone.tcl]
 source [file join $here sparam.tcl]
+source [file join $here compress.tcl]
 source [file join $here .. model fit.tcl]
 source [file join $here .. model fit_run.tcl]
 
@@ -134,16 +135,9 @@ wrdata model_ramp.txt v(src) v(pl)
 .endc"
     run_deck model_ramp
     set data [read_table [file join $env(SIGNOFF_DIR) model_ramp.txt]]
-    set time [column $data time]
-    set points {}
-    foreach level $levels {
-        set centre [expr {($level - $first) * $seconds_per_db}]
-        set t0 [expr {$centre - 4.0 / $frequency}]
-        set t1 [expr {$centre + 4.0 / $frequency}]
-        set incident [expr {[tone_amplitude $time [column $data v(src)] $frequency $t0 $t1] / 2}]
-        set output [tone_amplitude $time [column $data v(pl)] $frequency $t0 $t1]
-        lappend points [list $level [db20 [expr {$output / $incident}]]]
-    }
+    set points [lmap level $levels gain [ramp_gains $data $levels $first $seconds_per_db $frequency] {
+        list $level $gain
+    }]
     return $points
 }
 
@@ -280,7 +274,7 @@ proc main {} {
     # A soft law is compressed even at -30 dBm, so the 1 dB point is referred
     # to the model's own small-signal S21 at the tone
     set reference [lindex $results end 2]
-    lassign [fit::stepped_one_db $model_levels $gains $reference] model_ip1db model_op1db
+    lassign [one_db_crossing $model_levels $gains $reference] model_ip1db model_op1db
 
     puts [format "s21_10g_db = %.4f" [sparam::s21_db_at $rows 10e9]]
     puts [format "model_s21_10g_db = %.4f" $model_10g]

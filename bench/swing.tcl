@@ -63,16 +63,7 @@ wrdata ramped.txt v(src) v(pl)
 .endc"
 run_deck ramped
 set data [read_table [file join $env(SIGNOFF_DIR) ramped.txt]]
-set time [column $data time]
-set gains {}
-foreach level $levels {
-    set centre [expr {($level - $first) * $seconds_per_db}]
-    set t0 [expr {$centre - 4.0 / $frequency}]
-    set t1 [expr {$centre + 4.0 / $frequency}]
-    set incident [expr {[tone_amplitude $time [column $data v(src)] $frequency $t0 $t1] / 2}]
-    set output [tone_amplitude $time [column $data v(pl)] $frequency $t0 $t1]
-    lappend gains [db20 [expr {$output / $incident}]]
-}
+set gains [ramp_gains $data $levels $first $seconds_per_db $frequency]
 lassign [compression_point $levels $gains] in1db out1db gain
 puts [format "swing_gain_20g_db = %.3f" $gain]
 puts [format "swing_ip1db_20g_dbm = %.3f" $in1db]

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] .. bench compress.tcl]
+
 namespace eval fit {
     variable pi [expr {acos(-1)}]
 }
@@ -263,16 +265,9 @@ proc fit::rapp_sat {op1db smoothness} {
 # the first three levels, interpolated linearly between levels
 proc fit::one_db_point {points} {
     set reference [expr {([lindex $points 0 1] + [lindex $points 1 1] + [lindex $points 2 1]) / 3.0}]
-    set target [expr {$reference - 1.0}]
-    for {set k 1} {$k < [llength $points]} {incr k} {
-        lassign [lindex $points [expr {$k - 1}]] p0 g0
-        lassign [lindex $points $k] p1 g1
-        if {$g1 <= $target && $g0 > $target} {
-            set level [expr {$p0 + ($p1 - $p0) * ($g0 - $target) / ($g0 - $g1)}]
-            return [list $reference $level [expr {$level + $target}]]
-        }
-    }
-    error "the compression points do not reach 1 dB of compression"
+    set levels [lmap point $points {lindex $point 0}]
+    set gains [lmap point $points {lindex $point 1}]
+    return [concat $reference [one_db_crossing $levels $gains $reference]]
 }
 
 proc fit::rapp_shape_residuals {points gain_db op1db values} {
@@ -298,22 +293,6 @@ proc fit::rapp {points} {
     return [list $gain_db [rapp_sat $op1db $smoothness] $smoothness]
 }
 
-# Input and output 1 dB points of a stepped drive, referred to the
-# small-signal gain at the tone
-proc fit::stepped_one_db {levels gains reference} {
-    set target [expr {$reference - 1.0}]
-    for {set k 1} {$k < [llength $levels]} {incr k} {
-        set g0 [lindex $gains [expr {$k - 1}]]
-        set g1 [lindex $gains $k]
-        if {$g1 <= $target && $g0 > $target} {
-            set p0 [lindex $levels [expr {$k - 1}]]
-            set p1 [lindex $levels $k]
-            set level [expr {$p0 + ($p1 - $p0) * ($g0 - $target) / ($g0 - $g1)}]
-            return [list $level [expr {$level + $target}]]
-        }
-    }
-    error "no 1 dB compression up to [lindex $levels end] dBm"
-}
 
 # Output 1 dB point of the law in dBm, whatever the gain
 proc fit::rapp_op1db {sat smoothness} {

@@ -35,7 +35,7 @@ proc records {out runs corners} {
             set gains [lmap row $rows {
                 expr {20 * log10([lindex $row 4] / [fit::incident_v [lindex $row 1]])}
             }]
-            set last [expr {[lindex [fit::stepped_one_db $levels $gains [lindex $rows 0 2]] 0] + 5}]
+            set last [expr {[lindex [one_db_crossing $levels $gains [lindex $rows 0 2]] 0] + 5}]
             foreach row $rows gain $gains {
                 set level [lindex $row 1]
                 if {$level > $last + 1e-9} {

@@ -89,7 +89,7 @@ test model-rapp-soft {a softer law, 1 dB point at 1.7584 dBm} -body {
 
 test model-rapp-short {no 1 dB of compression is an error} -body {
     fit::rapp [lrange [rapp_points 12 0.8 2] 0 20]
-} -returnCodes error -match glob -result {*do not reach 1 dB*}
+} -returnCodes error -match glob -result {*no 1 dB compression*}
 
 test model-rapp-garbled {a point that is no number} -body {
     fit::rapp {{-30 12} {-29 12} {-28 12} {-27 x} {-26 11}}
@@ -132,14 +132,14 @@ test model-run {S21 and the stepped 1 dB point of kobra_amp} -setup {
     set gains [lmap row [lrange $results 1 end] {
         expr {20 * log10([lindex $row 4] / [fit::incident_v [lindex $row 1]])}
     }]
-    lassign [fit::stepped_one_db $levels $gains [lindex $results 1 2]] ip1db op1db
+    lassign [one_db_crossing $levels $gains [lindex $results 1 2]] ip1db op1db
     list [format %.3f [lindex $results 0 2]] [format %.3f $op1db] [format %.4f [expr {[lindex $results 0 3] / [fit::incident_v -60]}]]
 } -cleanup {
     removeDirectory model_run
 } -result {10.000 5.897 1.1220}
 
 test model-stepped-short {a drive that never compresses by 1 dB} -body {
-    fit::stepped_one_db {-30 -20 -10 0} {10 10 9.8 9.2} 10
+    one_db_crossing {-30 -20 -10 0} {10 10 9.8 9.2} 10
 } -returnCodes error -match glob -result {no 1 dB compression*}
 
 # FAILURES
