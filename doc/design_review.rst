@@ -73,7 +73,7 @@ Each row names the run that covers it. Figures come from one run of `.ci/run` on
      - The output detector compresses near the top of the code range.
      - minor
      - Linear to 14 dB of gain. Codes above that are monotonic but not graded, and the datasheet says so.
-     - selftest at every corner. The sweep over the whole code range waits for the model. Run: selftest at the four corners gives codes 12 to 16. The sweep waits for the model.
+     - selftest at every corner, and the model's code sweep from 4 to 19.5 dB at each corner (`make model-codes`). Run: selftest at the four corners gives codes 12 to 16, and the model gives the same code at each corner's transistor S21. In the model the codes hold their 0.5 dB steps up to about 14 dB at every corner (worst error -0.65 dB at slow_cold, with its 0.29 dB of 20 log(1 + S11)) and read low above it, by up to 2.25 dB at 19.5 dB (model, fitted on the extracted core).
    * - R13
      - The rppd divider fixes the cascode bases, so Q0's Vce rises as Vbe falls with temperature. At 3.78 V and 85 C, a crossing that no lock corner holds, Q0 sits near 1.5 V before any swing.
      - serious
@@ -128,7 +128,7 @@ Each row names the run that covers it. Figures come from one run of `.ci/run` on
      - With the synchroniser the sequence is 99 cycles and its start moves by one cycle with the phase of test_en, so a 510 ns transient leaves under one cycle for the last sdo bit.
      - minor
      - The selftest transient runs 520 ns.
-     - selftest bench at every corner. The logic bench's sweep of test_en across the clock edge comes with the synchroniser. Run: the selftest sequence completes at the four corners within its 520 ns (selftest bench, extracted core).
+     - selftest bench at every corner, and the logic bench, which moves test_en from 2 ns before to 2 ns after a clock edge at each corner's fitted parameters. Run: done rises 94 edges after that edge when test_en leads it and 95 when it lags, with the same code (logic bench, Icarus, 0 failures). With the synchroniser, done rises at 486 ns at typ and the LSB is sampled at 510 ns, inside the 520 ns run (selftest bench, typ, extracted core).
    * - R24
      - With mute high the taps load rfin by about 500 ohm and rfout by about 1 kohm, against a plan that said 2 kohm in both states.
      - minor
