@@ -149,31 +149,27 @@ plot '$file' using 1:2 with linespoints lw 2 pt 7 ps 0.6 lc rgb '#1b6ca8'
 set c_plots {}
 set model_rows [read_csv [file join $model compression.csv]]
 set transistor_rows [read_csv [file join $model transistor_20g.csv]]
-foreach corner $corners {
-    set colour [dict get $colours $corner]
+
+# input and output power of one corner's rows at 20 GHz, written for gnuplot
+proc power_points {rows corner path} {
     set lines {}
-    foreach row $model_rows {
+    foreach row $rows {
         if {[dict get $row corner] eq $corner && abs([dict get $row frequency_ghz] - 20.0) < 1e-6} {
             lappend lines "[dict get $row input_dbm] [dict get $row output_dbm]"
         }
     }
     if {[llength $lines] == 0} {
-        error "no model compression at 20 GHz for $corner"
+        error "no points at 20 GHz for $corner"
     }
-    set file [file join $data compression_$corner.dat]
-    write_file $file [join $lines \n]\n
+    write_file $path [join $lines \n]\n
+    return $path
+}
+
+foreach corner $corners {
+    set colour [dict get $colours $corner]
+    set file [power_points $model_rows $corner [file join $data compression_$corner.dat]]
     lappend c_plots "'$file' using 1:2 with lines lw 2 lc rgb '$colour' title '$corner, model'"
-    set lines {}
-    foreach row $transistor_rows {
-        if {[dict get $row corner] eq $corner} {
-            lappend lines "[dict get $row input_dbm] [dict get $row output_dbm]"
-        }
-    }
-    if {[llength $lines] == 0} {
-        error "no transistor points at 20 GHz for $corner"
-    }
-    set file [file join $data transistor_20g_$corner.dat]
-    write_file $file [join $lines \n]\n
+    set file [power_points $transistor_rows $corner [file join $data transistor_20g_$corner.dat]]
     lappend c_plots "'$file' using 1:2 with points pt 7 ps 0.7 lc rgb '$colour' title '$corner, transistors'"
 }
 gnuplot "[header [file join $out compression_20g.png] {Output against input power at 20 GHz} 680 420]
