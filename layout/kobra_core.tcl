@@ -37,17 +37,30 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a via stack centred on x y
+# a via stack centred on x y, cuts as one count or a list from the lowest via up
 set via_count 0
-proc stack {bottom top x y {cuts 2}} {
+proc stack {bottom top x y {xcuts 2} {ycuts {}} {orient default}} {
     global via_count
+    if {$ycuts eq {}} {
+        set ycuts $xcuts
+    }
     set name via[incr via_count]
     box 0um 0um 0um 0um
-    magic::gencell sg13g2::via $name metalbot $bottom metaltop $top nxcuts $cuts nycuts $cuts
+    magic::gencell sg13g2::via $name metalbot $bottom metaltop $top nxcuts $xcuts nycuts $ycuts orient $orient
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
     select clear
+}
+
+# a stack on the cell's DC path, Via1 to TopVia2 sized for 8 mA
+set dc_xcuts {11 8 8 8 3 1}
+set dc_ycuts {3 3 3 3 2 1}
+proc dc_stack {bottom top x y {orient default}} {
+    global dc_xcuts dc_ycuts
+    set from [expr {[string index $bottom end] - 1}]
+    set to [expr {[string index $top end] - 2}]
+    stack $bottom $top $x $y [lrange $dc_xcuts $from $to] [lrange $dc_ycuts $from $to] $orient
 }
 
 # SETUP
