@@ -98,11 +98,23 @@ foreach x {5 20 35 50 65} {
 }
 rect metal2 0 0 $cell_width 2.2
 
+# Two stacks under Re take its current up to the core's TopMetal1 rail, so the
+# Metal2 rail carries it only a few um sideways.
+foreach x {31 58} {
+    dc_stack metal2 metal6 $x 1.1
+}
+
 # base bias rail
 rect metal3 0 4.2 $cell_width 5.0
 
 # Q0 emitter, Re and Ce
-rect metal2 57.5 3.0 62.2 21.5
+# The e0 head of Re is fed by a Metal2 sheet along its whole length, which
+# steps round the Metal2 pad of Rb.
+rect metal2 26.07 2.985 52.86 8.0
+rect metal2 52.86 2.985 54.14 5.295
+rect metal2 52.86 6.085 54.14 8.0
+rect metal2 54.14 2.985 65.93 20.5
+rect metal2 57.075 20.5 62.625 21.5
 rect metal2 34.7 10.7 57.8 11.3
 stack metal2 metal6 35 11
 rect metal6 31 9.5 36.5 12.5
@@ -120,27 +132,37 @@ stack metal2 metal3 53.5 5.69 1
 rect metal3 53.2 4.2 53.8 6.0
 
 # Q0 collector and Q1 emitter
-rect metal1 62.6 23.02 70.35 23.46
-rect metal1 69.65 23.02 70.35 28.3
-stack metal1 metal7 70 28 1
-rect metal2 62.6 43.3 70.3 44.7
-rect metal2 69.7 35.7 70.3 44.7
-stack metal2 metal7 70 36 1
+# Each collector rises from its contact bar and each emitter from its strap,
+# on TopMetal2 to the Le pins. The collector steps 2.5 um up on a Metal2 plate
+# before it rises further, and the emitter 2.5 um down on a Metal5 plate, so
+# that the stacks add little to the collector-emitter capacitance of the
+# device.
+dc_stack metal1 metal2 59.85 23.75 inverse
+rect metal2 57.75 23.2 61.95 26.9
+dc_stack metal2 metal7 59.85 26.1
+rect metal7 58.85 25.1 71.1 27.1
+dc_stack metal2 metal5 59.85 43.9925
+rect metal5 57.75 41.0 61.95 44.5
+dc_stack metal5 metal7 59.85 41.7
+rect metal7 58.85 34.9 60.85 42.7
+rect metal7 58.85 34.9 71.1 37.1
 
 # Q1 collector and Q2 emitter
-rect metal1 62.6 45.02 63.9 45.9
-stack metal1 metal7 63.6 45.5 1
-rect metal7 62.6 44.5 64.6 51.1
-rect metal7 62.6 48.9 71.1 51.1
-rect metal2 62.6 65.3 63.9 66.7
-stack metal2 metal7 63.6 66 1
-rect metal7 62.6 56.9 64.6 67
-rect metal7 62.6 56.9 71.1 59.1
+dc_stack metal1 metal2 59.85 45.75 inverse
+rect metal2 57.75 45.2 61.95 48.9
+dc_stack metal2 metal7 59.85 48.1
+rect metal7 58.85 47.1 71.1 49.1
+dc_stack metal2 metal5 59.85 65.9925
+rect metal5 57.75 63.0 61.95 66.5
+dc_stack metal5 metal7 59.85 63.7
+rect metal7 58.85 56.9 60.85 64.7
+rect metal7 58.85 56.9 71.1 59.1
 
 # Q2 collector and R3
-rect metal1 59.65 67.02 60.35 69.9
-stack metal1 metal7 60 69.6 1
-rect metal7 59 68.6 61 73
+dc_stack metal1 metal2 59.85 67.75 inverse
+rect metal2 57.75 67.2 61.95 70.9
+dc_stack metal2 metal7 59.85 70.1
+rect metal7 58.85 69.1 61.1 73
 rect metal2 53.12 69.065 60.1 69.435
 
 # D0 to ground, D0 to D1
@@ -211,7 +233,8 @@ for {set k 1} {$k <= 4} {incr k} {
     identify cell$k
     select clear
 }
-rect metal2 0 0 $right 2.2
+# The four cells return about 28 mA to gnd, so the rail is TopMetal1.
+rect metal6 0 0 $right 2.6
 rect metal3 0 4.2 $right 5.0
 
 # PINS
@@ -221,7 +244,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-pin gnd metal2 0 0 2 2.2
+pin gnd metal6 0 0 2 2.6
 pin vb0 metal3 0 4.2 2 5.0
 foreach {net x y} {c0 70 28 e1 70 36 c1 70 50 e2 70 58 r1 40.5 80 r2 51 79} {
     for {set k 1} {$k <= 4} {incr k} {
