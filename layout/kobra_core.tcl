@@ -167,7 +167,7 @@ rect metal2 53.12 69.065 60.1 69.435
 
 # D0 to ground, D0 to D1
 rect metal1 43.6 24.74 45.1 29.25
-stack metal1 metal2 43.9 29.0 1
+stack metal1 metal2 43.9 29.0
 rect metal2 43.6 28.7 44.2 36.5
 rect metal2 43.6 35.3 45.5 36.7
 stack metal2 metal4 46 26
@@ -176,7 +176,7 @@ rect metal4 45.7 0.8 46.3 26
 
 # D1 and R1
 rect metal1 46.9 34.7 47.7 37.8
-rect metal1 46.9 37.45 50.98 37.8
+rect metal1 46.9 36.9 50.98 37.8
 
 # Q1 base, Cby top plate, D2, R1 and Rs1
 # LVS checks the plate order: the top plate of Cby is b1 and its bottom plate a2,
