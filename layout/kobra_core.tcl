@@ -137,7 +137,7 @@ rect metal3 53.2 4.2 53.8 6.0
 # before it rises further, and the emitter 2.5 um down on a Metal5 plate, so
 # that the stacks add little to the collector-emitter capacitance of the
 # device.
-dc_stack metal1 metal2 59.85 23.75 inverse
+dc_stack metal1 metal2 59.85 23.65 inverse
 rect metal2 57.75 23.2 61.95 26.9
 dc_stack metal2 metal7 59.85 26.1
 rect metal7 58.85 25.1 71.1 27.1
@@ -148,7 +148,7 @@ rect metal7 58.85 34.9 60.85 42.7
 rect metal7 58.85 34.9 71.1 37.1
 
 # Q1 collector and Q2 emitter
-dc_stack metal1 metal2 59.85 45.75 inverse
+dc_stack metal1 metal2 59.85 45.65 inverse
 rect metal2 57.75 45.2 61.95 48.9
 dc_stack metal2 metal7 59.85 48.1
 rect metal7 58.85 47.1 71.1 49.1
@@ -159,7 +159,7 @@ rect metal7 58.85 56.9 60.85 64.7
 rect metal7 58.85 56.9 71.1 59.1
 
 # Q2 collector and R3
-dc_stack metal1 metal2 59.85 67.75 inverse
+dc_stack metal1 metal2 59.85 67.65 inverse
 rect metal2 57.75 67.2 61.95 70.9
 dc_stack metal2 metal7 59.85 70.1
 rect metal7 58.85 69.1 61.1 73
