@@ -4,41 +4,41 @@ The drawn core loses bandwidth to capacitance that the schematic cell does not h
 
 ## Capacitance by node
 
-Capacitance to gnd on the signal nodes of one cell (all four cells extract alike), before and after the changes below. The first ten rows are the ten largest before.
+Capacitance to gnd on the signal nodes of one cell (all four cells extract alike), before and after the changes below. The first ten rows are the ten largest before. The Now column is the drawn core as it stands, with the later Ce, Rs1 and Rbs of the slow_hot bandwidth work and the via arrays that the note on DC current density describes.
 
-| Node | Before | After | What carries it |
-|---|---|---|---|
-| b1 | 17.48 fF | 7.15 fF | before the Metal5 bottom plate of Cby, after its TopMetal1 top plate |
-| e0 | 15.81 fF | 15.90 fF | the 40 um contacts of Re and the Metal2 up to the Q0 emitter |
-| a2 | 6.45 fF | 15.10 fF | before the top plate of Cby, after its Metal5 bottom plate |
-| d1 | 5.98 fF | 6.68 fF | TopMetal1 top plate of Cd1 and the riser from Rs1 |
-| bs | 5.15 fF | 5.09 fF | Metal5 bottom plate of Cb |
-| out | 4.12 fF | 3.72 fF | output pin on TopMetal2, Q2 collector riser, R3 |
-| b2 | 3.25 fF | 3.04 fF | Metal2 from Rs2 and R2 to the Q2 base |
-| in | 2.58 fF | 2.59 fF | input pin and the top plate of Cb |
-| e1 | 2.58 fF | 2.60 fF | Q1 emitter to its Le pin |
-| e2 | 2.55 fF | 2.17 fF | Q2 emitter to its Le pin |
-| c0 | 2.27 fF | 2.27 fF | Q0 collector to its Le pin |
-| c1 | 2.26 fF | 1.82 fF | Q1 collector to its Le pin |
-| b0 | 1.97 fF | 1.52 fF | Rb, Rbs and the Q0 base |
-| d2 | 1.97 fF | 1.97 fF | top plate of Cd2 |
+| Node | Before | After | Now | What carries it |
+|---|---|---|---|---|
+| b1 | 17.48 fF | 7.15 fF | 6.25 fF | before the Metal5 bottom plate of Cby, after its TopMetal1 top plate |
+| e0 | 15.81 fF | 15.90 fF | 24.43 fF | the 40 um contacts of Re and the Metal2 up to the Q0 emitter |
+| a2 | 6.45 fF | 15.10 fF | 15.01 fF | before the top plate of Cby, after its Metal5 bottom plate |
+| d1 | 5.98 fF | 6.68 fF | 6.69 fF | TopMetal1 top plate of Cd1 and the riser from Rs1 |
+| bs | 5.15 fF | 5.09 fF | 4.70 fF | Metal5 bottom plate of Cb |
+| out | 4.12 fF | 3.72 fF | 4.27 fF | output pin on TopMetal2, Q2 collector riser, R3 |
+| b2 | 3.25 fF | 3.04 fF | 3.04 fF | Metal2 from Rs2 and R2 to the Q2 base |
+| in | 2.58 fF | 2.59 fF | 2.62 fF | input pin and the top plate of Cb |
+| e1 | 2.58 fF | 2.60 fF | 2.28 fF | Q1 emitter to its Le pin |
+| e2 | 2.55 fF | 2.17 fF | 2.18 fF | Q2 emitter to its Le pin |
+| c0 | 2.27 fF | 2.27 fF | 2.89 fF | Q0 collector to its Le pin |
+| c1 | 2.26 fF | 1.82 fF | 2.66 fF | Q1 collector to its Le pin |
+| b0 | 1.97 fF | 1.52 fF | 1.52 fF | Rb, Rbs and the Q0 base |
+| d2 | 1.97 fF | 1.97 fF | 1.97 fF | top plate of Cd2 |
 
 The table below lists the largest couplings between these nodes.
 
-| Nodes | Before | After | Across |
-|---|---|---|---|
-| a2, b1 | 3.64 fF | 3.34 fF | Cby |
-| b1, d1 | 0.50 fF | 1.59 fF | Rs1 |
-| a2, d1 | 1.15 fF | 0.33 fF | |
-| bs, in | 1.13 fF | 1.09 fF | Cb |
-| b0, e0 | 0.75 fF | 0.66 fF | Q0 base and emitter |
-| c1, e1 | 0.69 fF | 0.58 fF | Q1 collector and emitter |
-| b2, d2 | 0.51 fF | 0.51 fF | Rs2 |
-| e2, out | 0.50 fF | 0.54 fF | Q2 emitter and collector |
-| b2, e2 | 0.45 fF | 0.45 fF | Q2 base and emitter |
-| c0, e0 | 0.44 fF | 0.44 fF | Q0 collector and emitter |
+| Nodes | Before | After | Now | Across |
+|---|---|---|---|---|
+| a2, b1 | 3.64 fF | 3.34 fF | 3.34 fF | Cby |
+| b1, d1 | 0.50 fF | 1.59 fF | 1.69 fF | Rs1 |
+| a2, d1 | 1.15 fF | 0.33 fF | 0.33 fF | |
+| bs, in | 1.13 fF | 1.09 fF | 1.08 fF | Cb |
+| b0, e0 | 0.75 fF | 0.66 fF | 0.79 fF | Q0 base and emitter |
+| c1, e1 | 0.69 fF | 0.58 fF | 1.69 fF | Q1 collector and emitter |
+| b2, d2 | 0.51 fF | 0.51 fF | 0.51 fF | Rs2 |
+| e2, out | 0.50 fF | 0.54 fF | 1.68 fF | Q2 emitter and collector |
+| b2, e2 | 0.45 fF | 0.45 fF | 0.50 fF | Q2 base and emitter |
+| c0, e0 | 0.44 fF | 0.44 fF | 1.20 fF | Q0 collector and emitter |
 
-Outside this list, d1 and r1 share 2.97 fF of fringe between the plates of Cd1 and e0 couples 1.34 fF to vb0. The whole core extracts 521.97 fF of wiring before and 508.28 fF after.
+Outside this list, d1 and r1 share 2.97 fF of fringe between the plates of Cd1 and e0 couples 1.34 fF to vb0 (6.09 fF now, under the vb0 rail). The whole core extracts 521.97 fF of wiring before, 508.28 fF after and 590.61 fF now.
 
 ## What each node costs
 
@@ -85,7 +85,7 @@ Each step was built with `make core`, checked with `signoff run signoff/core.tom
 3. The Q1 collector and the Q2 emitter rise on a single-cut stack beside Q1 and Q2 and run on TopMetal2 to their Le pins, in place of Metal1 and Metal2 around the cell's edge. c1 fell from 2.26 to 1.82 fF and e2 from 2.55 to 2.17 fF.
 
 - In step 1, Rs1 first sat 0.30 um below D2, and the kit's deck (`signoff run signoff/core.toml --only drc,lvs`) gave four pSD.b and four EXTB.c errors (pSD and EXTBlock closer than 0.31 um to the pSD of D2). Rs1 moved down by 0.05 um, and the deck ran clean.
-- The Le and output stacks were single-cut before these changes and still are. They carry the cell current.
+- The Le and output stacks were single-cut before these changes and stayed so after them, though they carry the cell current. The note on DC current density replaces them with via arrays.
 
 ## Result
 
