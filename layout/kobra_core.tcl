@@ -37,17 +37,30 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a via stack centred on x y
+# a via stack centred on x y, cuts as one count or a list from the lowest via up
 set via_count 0
-proc stack {bottom top x y {cuts 2}} {
+proc stack {bottom top x y {xcuts 2} {ycuts {}} {orient default}} {
     global via_count
+    if {$ycuts eq {}} {
+        set ycuts $xcuts
+    }
     set name via[incr via_count]
     box 0um 0um 0um 0um
-    magic::gencell sg13g2::via $name metalbot $bottom metaltop $top nxcuts $cuts nycuts $cuts
+    magic::gencell sg13g2::via $name metalbot $bottom metaltop $top nxcuts $xcuts nycuts $ycuts orient $orient
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
     select clear
+}
+
+# a stack on the cell's DC path, Via1 to TopVia2 sized for 8 mA
+set dc_xcuts {11 8 8 8 3 1}
+set dc_ycuts {3 3 3 3 2 1}
+proc dc_stack {bottom top x y {orient default}} {
+    global dc_xcuts dc_ycuts
+    set from [expr {[string index $bottom end] - 1}]
+    set to [expr {[string index $top end] - 2}]
+    stack $bottom $top $x $y [lrange $dc_xcuts $from $to] [lrange $dc_ycuts $from $to] $orient
 }
 
 # SETUP
@@ -85,11 +98,23 @@ foreach x {5 20 35 50 65} {
 }
 rect metal2 0 0 $cell_width 2.2
 
+# Two stacks under Re take its current up to the core's TopMetal1 rail, so the
+# Metal2 rail carries it only a few um sideways.
+foreach x {31 58} {
+    dc_stack metal2 metal6 $x 1.1
+}
+
 # base bias rail
 rect metal3 0 4.2 $cell_width 5.0
 
 # Q0 emitter, Re and Ce
-rect metal2 57.5 3.0 62.2 21.5
+# The e0 head of Re is fed by a Metal2 sheet along its whole length, which
+# steps round the Metal2 pad of Rb.
+rect metal2 26.07 2.985 52.86 8.0
+rect metal2 52.86 2.985 54.14 5.295
+rect metal2 52.86 6.085 54.14 8.0
+rect metal2 54.14 2.985 65.93 20.5
+rect metal2 57.075 20.5 62.625 21.5
 rect metal2 34.7 10.7 57.8 11.3
 stack metal2 metal6 35 11
 rect metal6 31 9.5 36.5 12.5
@@ -107,32 +132,42 @@ stack metal2 metal3 53.5 5.69 1
 rect metal3 53.2 4.2 53.8 6.0
 
 # Q0 collector and Q1 emitter
-rect metal1 62.6 23.02 70.35 23.46
-rect metal1 69.65 23.02 70.35 28.3
-stack metal1 metal7 70 28 1
-rect metal2 62.6 43.3 70.3 44.7
-rect metal2 69.7 35.7 70.3 44.7
-stack metal2 metal7 70 36 1
+# Each collector rises from its contact bar and each emitter from its strap,
+# on TopMetal2 to the Le pins. The collector steps 2.5 um up on a Metal2 plate
+# before it rises further, and the emitter 2.5 um down on a Metal5 plate, so
+# that the stacks add little to the collector-emitter capacitance of the
+# device.
+dc_stack metal1 metal2 59.85 23.65 inverse
+rect metal2 57.75 23.2 61.95 26.9
+dc_stack metal2 metal7 59.85 26.1
+rect metal7 58.85 25.1 71.1 27.1
+dc_stack metal2 metal5 59.85 43.9925
+rect metal5 57.75 41.0 61.95 44.5
+dc_stack metal5 metal7 59.85 41.7
+rect metal7 58.85 34.9 60.85 42.7
+rect metal7 58.85 34.9 71.1 37.1
 
 # Q1 collector and Q2 emitter
-rect metal1 62.6 45.02 63.9 45.9
-stack metal1 metal7 63.6 45.5 1
-rect metal7 62.6 44.5 64.6 51.1
-rect metal7 62.6 48.9 71.1 51.1
-rect metal2 62.6 65.3 63.9 66.7
-stack metal2 metal7 63.6 66 1
-rect metal7 62.6 56.9 64.6 67
-rect metal7 62.6 56.9 71.1 59.1
+dc_stack metal1 metal2 59.85 45.65 inverse
+rect metal2 57.75 45.2 61.95 48.9
+dc_stack metal2 metal7 59.85 48.1
+rect metal7 58.85 47.1 71.1 49.1
+dc_stack metal2 metal5 59.85 65.9925
+rect metal5 57.75 63.0 61.95 66.5
+dc_stack metal5 metal7 59.85 63.7
+rect metal7 58.85 56.9 60.85 64.7
+rect metal7 58.85 56.9 71.1 59.1
 
 # Q2 collector and R3
-rect metal1 59.65 67.02 60.35 69.9
-stack metal1 metal7 60 69.6 1
-rect metal7 59 68.6 61 73
+dc_stack metal1 metal2 59.85 67.65 inverse
+rect metal2 57.75 67.2 61.95 70.9
+dc_stack metal2 metal7 59.85 70.1
+rect metal7 58.85 69.1 61.1 73
 rect metal2 53.12 69.065 60.1 69.435
 
 # D0 to ground, D0 to D1
 rect metal1 43.6 24.74 45.1 29.25
-stack metal1 metal2 43.9 29.0 1
+stack metal1 metal2 43.9 29.0
 rect metal2 43.6 28.7 44.2 36.5
 rect metal2 43.6 35.3 45.5 36.7
 stack metal2 metal4 46 26
@@ -141,7 +176,7 @@ rect metal4 45.7 0.8 46.3 26
 
 # D1 and R1
 rect metal1 46.9 34.7 47.7 37.8
-rect metal1 46.9 37.45 50.98 37.8
+rect metal1 46.9 36.9 50.98 37.8
 
 # Q1 base, Cby top plate, D2, R1 and Rs1
 # LVS checks the plate order: the top plate of Cby is b1 and its bottom plate a2,
@@ -198,7 +233,8 @@ for {set k 1} {$k <= 4} {incr k} {
     identify cell$k
     select clear
 }
-rect metal2 0 0 $right 2.2
+# The four cells return about 28 mA to gnd, so the rail is TopMetal1.
+rect metal6 0 0 $right 2.6
 rect metal3 0 4.2 $right 5.0
 
 # PINS
@@ -208,7 +244,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-pin gnd metal2 0 0 2 2.2
+pin gnd metal6 0 0 2 2.6
 pin vb0 metal3 0 4.2 2 5.0
 foreach {net x y} {c0 70 28 e1 70 36 c1 70 50 e2 70 58 r1 40.5 80 r2 51 79} {
     for {set k 1} {$k <= 4} {incr k} {
