@@ -5,22 +5,22 @@
 // the gain stage's differential output, a the tone amplitude at the detector input.
 // DET_TAU_S is the time to 63% of the first step of that output.
 // CMP_OFFSET_V is 0, not measured here: the nominal comparator is symmetric, and the comparator bench gives its mismatch.
-localparam real GAIN_10G_DB = 12.2496;
-localparam real LOW_CORNER_GHZ = 0.238447;
-localparam real FEED_POLE_GHZ = 0.237786;
-localparam real FEED_ZERO_GHZ = 0.737806;
-localparam real LOSS_POLE_GHZ = 1.00801;
-localparam real LOSS_ZERO_GHZ = 0.737806;
-localparam real CE_ZERO_GHZ = 87.7495;
-localparam real CELL_POLE_GHZ = 78.356;
-localparam real LINE_PAIR_GHZ = 107.826;
-localparam real LINE_PAIR_Q = 1.08302;
-localparam real OUTPUT_SAT_V = 1.15734;
-localparam real SAT_SMOOTHNESS = 1.44624;
-localparam real S21_5G_DB = 12.206;
-localparam real MATCH_5G_DB = -0.267166;
-localparam real TAP_IN_GAIN = 0.943513;
-localparam real TAP_OUT_GAIN = 0.47208;
+localparam real GAIN_10G_DB = 12.2325;
+localparam real LOW_CORNER_GHZ = 0.237908;
+localparam real FEED_POLE_GHZ = 0.237908;
+localparam real FEED_ZERO_GHZ = 0.735217;
+localparam real LOSS_POLE_GHZ = 1.00139;
+localparam real LOSS_ZERO_GHZ = 0.735578;
+localparam real CE_ZERO_GHZ = 6919.16;
+localparam real CELL_POLE_GHZ = 131.289;
+localparam real LINE_PAIR_GHZ = 107.306;
+localparam real LINE_PAIR_Q = 1.29958;
+localparam real OUTPUT_SAT_V = 1.1562;
+localparam real SAT_SMOOTHNESS = 1.44887;
+localparam real S21_5G_DB = 12.1929;
+localparam real MATCH_5G_DB = -0.26958;
+localparam real TAP_IN_GAIN = 0.943515;
+localparam real TAP_OUT_GAIN = 0.472079;
 localparam real DET_GAIN_PER_V2 = 1696.79;
 localparam real DET_SAT_V = 0.0198191;
 localparam real DET_TAU_S = 9.84478e-10;

@@ -5,22 +5,22 @@
 // the gain stage's differential output, a the tone amplitude at the detector input.
 // DET_TAU_S is the time to 63% of the first step of that output.
 // CMP_OFFSET_V is 0, not measured here: the nominal comparator is symmetric, and the comparator bench gives its mismatch.
-localparam real GAIN_10G_DB = 10.9674;
-localparam real LOW_CORNER_GHZ = 0.177695;
-localparam real FEED_POLE_GHZ = 0.177552;
-localparam real FEED_ZERO_GHZ = 0.314815;
-localparam real LOSS_POLE_GHZ = 15.4216;
-localparam real LOSS_ZERO_GHZ = 15.6074;
-localparam real CE_ZERO_GHZ = 97.0563;
-localparam real CELL_POLE_GHZ = 39.2886;
-localparam real LINE_PAIR_GHZ = 88.2398;
-localparam real LINE_PAIR_Q = 1.26672;
-localparam real OUTPUT_SAT_V = 0.862199;
-localparam real SAT_SMOOTHNESS = 2.0775;
-localparam real S21_5G_DB = 11.1205;
-localparam real MATCH_5G_DB = 0.287121;
-localparam real TAP_IN_GAIN = 0.947462;
-localparam real TAP_OUT_GAIN = 0.473198;
+localparam real GAIN_10G_DB = 10.9509;
+localparam real LOW_CORNER_GHZ = 0.17758;
+localparam real FEED_POLE_GHZ = 0.17771;
+localparam real FEED_ZERO_GHZ = 0.315257;
+localparam real LOSS_POLE_GHZ = 14.296;
+localparam real LOSS_ZERO_GHZ = 14.3984;
+localparam real CE_ZERO_GHZ = 95.1128;
+localparam real CELL_POLE_GHZ = 37.792;
+localparam real LINE_PAIR_GHZ = 86.9387;
+localparam real LINE_PAIR_Q = 1.30101;
+localparam real OUTPUT_SAT_V = 0.860785;
+localparam real SAT_SMOOTHNESS = 2.07254;
+localparam real S21_5G_DB = 11.1075;
+localparam real MATCH_5G_DB = 0.28387;
+localparam real TAP_IN_GAIN = 0.947464;
+localparam real TAP_OUT_GAIN = 0.473197;
 localparam real DET_GAIN_PER_V2 = 1975.45;
 localparam real DET_SAT_V = 0.0213644;
 localparam real DET_TAU_S = 1.28262e-09;

@@ -5,22 +5,22 @@
 // the gain stage's differential output, a the tone amplitude at the detector input.
 // DET_TAU_S is the time to 63% of the first step of that output.
 // CMP_OFFSET_V is 0, not measured here: the nominal comparator is symmetric, and the comparator bench gives its mismatch.
-localparam real GAIN_10G_DB = 10.363;
-localparam real LOW_CORNER_GHZ = 0.183711;
-localparam real FEED_POLE_GHZ = 0.18371;
-localparam real FEED_ZERO_GHZ = 0.243717;
-localparam real LOSS_POLE_GHZ = 14.1142;
-localparam real LOSS_ZERO_GHZ = 14.3589;
-localparam real CE_ZERO_GHZ = 102.678;
-localparam real CELL_POLE_GHZ = 35.4096;
-localparam real LINE_PAIR_GHZ = 82.4535;
-localparam real LINE_PAIR_Q = 1.16648;
-localparam real OUTPUT_SAT_V = 0.869013;
-localparam real SAT_SMOOTHNESS = 1.59483;
-localparam real S21_5G_DB = 10.563;
-localparam real MATCH_5G_DB = 0.177963;
-localparam real TAP_IN_GAIN = 0.949183;
-localparam real TAP_OUT_GAIN = 0.473699;
+localparam real GAIN_10G_DB = 10.3456;
+localparam real LOW_CORNER_GHZ = 0.182503;
+localparam real FEED_POLE_GHZ = 0.185114;
+localparam real FEED_ZERO_GHZ = 0.244235;
+localparam real LOSS_POLE_GHZ = 12.8993;
+localparam real LOSS_ZERO_GHZ = 13.0626;
+localparam real CE_ZERO_GHZ = 104.017;
+localparam real CELL_POLE_GHZ = 34.3975;
+localparam real LINE_PAIR_GHZ = 81.3352;
+localparam real LINE_PAIR_Q = 1.20003;
+localparam real OUTPUT_SAT_V = 0.865806;
+localparam real SAT_SMOOTHNESS = 1.59971;
+localparam real S21_5G_DB = 10.5499;
+localparam real MATCH_5G_DB = 0.174697;
+localparam real TAP_IN_GAIN = 0.949185;
+localparam real TAP_OUT_GAIN = 0.473697;
 localparam real DET_GAIN_PER_V2 = 808.042;
 localparam real DET_SAT_V = 0.0295698;
 localparam real DET_TAU_S = 1.24894e-09;

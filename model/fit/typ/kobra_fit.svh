@@ -5,22 +5,22 @@
 // the gain stage's differential output, a the tone amplitude at the detector input.
 // DET_TAU_S is the time to 63% of the first step of that output.
 // CMP_OFFSET_V is 0, not measured here: the nominal comparator is symmetric, and the comparator bench gives its mismatch.
-localparam real GAIN_10G_DB = 11.3026;
-localparam real LOW_CORNER_GHZ = 0.205086;
-localparam real FEED_POLE_GHZ = 0.203972;
-localparam real FEED_ZERO_GHZ = 0.382317;
-localparam real LOSS_POLE_GHZ = 9.76518;
-localparam real LOSS_ZERO_GHZ = 9.66793;
-localparam real CE_ZERO_GHZ = 70.1669;
-localparam real CELL_POLE_GHZ = 41.3384;
-localparam real LINE_PAIR_GHZ = 90.9034;
-localparam real LINE_PAIR_Q = 1.15576;
-localparam real OUTPUT_SAT_V = 1.03017;
-localparam real SAT_SMOOTHNESS = 1.48731;
-localparam real S21_5G_DB = 11.3786;
-localparam real MATCH_5G_DB = 0.00153797;
-localparam real TAP_IN_GAIN = 0.946613;
-localparam real TAP_OUT_GAIN = 0.473067;
+localparam real GAIN_10G_DB = 11.2847;
+localparam real LOW_CORNER_GHZ = 0.203947;
+localparam real FEED_POLE_GHZ = 0.205004;
+localparam real FEED_ZERO_GHZ = 0.382532;
+localparam real LOSS_POLE_GHZ = 9.93395;
+localparam real LOSS_ZERO_GHZ = 9.83903;
+localparam real CE_ZERO_GHZ = 73.1084;
+localparam real CELL_POLE_GHZ = 41.1028;
+localparam real LINE_PAIR_GHZ = 89.873;
+localparam real LINE_PAIR_Q = 1.206;
+localparam real OUTPUT_SAT_V = 1.02934;
+localparam real SAT_SMOOTHNESS = 1.48543;
+localparam real S21_5G_DB = 11.3654;
+localparam real MATCH_5G_DB = -0.00136927;
+localparam real TAP_IN_GAIN = 0.946616;
+localparam real TAP_OUT_GAIN = 0.473066;
 localparam real DET_GAIN_PER_V2 = 1220.02;
 localparam real DET_SAT_V = 0.0236354;
 localparam real DET_TAU_S = 1.10341e-09;

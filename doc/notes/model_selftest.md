@@ -66,7 +66,7 @@ The figures below use the fitted files in model/fit, from the model bench's runs
 | edge of code 10 | 9.058 dB | 9.246 dB | 8.781 dB | 9.351 dB |
 | edge of code 20 | 14.108 dB | 14.260 dB | 13.901 dB | 14.465 dB |
 | highest code reached, its edge | 28, 19.27 dB | 30, 19.83 dB | 26, 18.40 dB | 26, 18.84 dB |
-| model-codes, centre of the error band | -0.025 dB | -0.100 dB | +0.225 dB | -0.175 dB |
+| model-codes, centre of the error band | -0.025 dB | -0.100 dB | +0.225 dB | -0.150 dB |
 | model-codes, worst error of the graded codes | -0.30 dB | -0.50 dB | +0.45 dB | -0.65 dB |
 | model-codes, worst error to 19.5 dB | -1.50 dB | -0.85 dB | -2.25 dB | -2.25 dB |
 | model code at the transistors' S21 at 5 GHz | 14 at 11.38 dB | 12 at 10.56 dB | 16 at 12.21 dB | 13 at 11.12 dB |
