@@ -49,18 +49,21 @@ The bench then compiles kobra_amp with the new file and drives it in Icarus. s21
 
 ## Figures
 
-Model bench, extracted core, one `signoff sim` run a corner (the runs of `make model`):
+Model bench, extracted core with its current-density wiring, one `signoff sim` run a corner (the runs of `make model`):
 
 | Figure | typ | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
-| op1db_20g_dbm, model | 6.643 | 5.568 | 7.481 | 6.690 |
-| Output 1 dB point at 20 GHz, transistors (model_ramp) | 6.643 | 5.568 | 7.481 | 6.691 |
-| s21_error_db | 0.0059 | 0.0009 | 0.0080 | 0.0023 |
-| Worst model error, 1 to 70 GHz, dB | 0.058 | 0.037 | 0.044 | 0.052 |
-| S21 at 10 GHz, transistors, dB | 11.309 | 10.364 | 12.242 | 10.970 |
-| Worst error of the compression law over the ramp, dB | 0.127 | 0.080 | 0.194 | 0.137 |
+| op1db_20g_dbm, model | 6.629 | 5.552 | 7.484 | 6.667 |
+| Output 1 dB point at 20 GHz, transistors (model_ramp) | 6.629 | 5.552 | 7.484 | 6.668 |
+| s21_error_db | 0.0056 | 0.0008 | 0.0079 | 0.0003 |
+| Worst model error, 1 to 70 GHz, dB | 0.057 | 0.041 | 0.044 | 0.056 |
+| S21 at 10 GHz, transistors, dB | 11.290 | 10.345 | 12.225 | 10.951 |
+| Worst error of the compression law over the ramp, dB | 0.127 | 0.081 | 0.192 | 0.136 |
 | Worst error of the detector law, 2 to 30 mV | 1.4% | 0.6% | 3.6% | 2.8% |
 | DET_TAU_S, ns | 1.10 | 1.25 | 0.98 | 1.28 |
+| MATCH_5G_DB | -0.001 | 0.175 | -0.270 | 0.284 |
+
+The runs before the core's current-density wiring gave figures within 0.02 dB of these (op1db_20g_dbm 6.643 dBm at typ, s21_error_db 0.0059 dB).
 
 The transistor 1 dB point of model_ramp reads 0.2 to 0.3 dB below the swing bench's (6.9 dBm at typ). The swing bench refers its gain to its levels at -20, -16 and -12 dBm, where model_ramp already shows 0.02 to 0.12 dB of compression, so its reference is lower and its 1 dB point later.
 
