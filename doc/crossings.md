@@ -15,12 +15,12 @@ The swing bench runs at fast process, 3.78 V and 85 C in every CI run, as the pr
 
 | Crossing | S21 at 10 GHz | Upper -3 dB | Largest S11 | Largest S22 | Least K, Lbr 0 to 50 pH | Peaking, Lbr 40 / 50 pH | 20 log(1 + S11) at 5 GHz |
 |---|---|---|---|---|---|---|---|
-| fast_hot_low | 11.44 dB | 109.3 GHz | -18.5 dB | -13.9 dB | 13.7 | 0.28 / 0.34 dB | -0.31 dB |
-| fast_hot_high | 11.42 dB | 110.5 GHz | -18.7 dB | -13.9 dB | 14.0 | 0.31 / 0.37 dB | -0.31 dB |
-| slow_devices_fast_passives | **8.97 dB** | 79.3 GHz | -17.1 dB | -13.8 dB | 24.6 | 0 / 0 dB | -0.43 dB |
-| fast_devices_slow_passives | 13.56 dB | 121.6 GHz | -15.4 dB | -17.3 dB | 8.8 | 0.76 / 0.82 dB | +0.37 dB |
+| fast_hot_low | 11.42 dB | 108.9 GHz | -18.0 dB | -13.9 dB | 13.1 | 0.35 / 0.42 dB | -0.31 dB |
+| fast_hot_high | 11.41 dB | 110.1 GHz | -18.2 dB | -13.9 dB | 13.3 | 0.39 / 0.46 dB | -0.31 dB |
+| slow_devices_fast_passives | **8.95 dB** | 78.7 GHz | -16.7 dB | -13.8 dB | 23.9 | 0 / 0 dB | -0.44 dB |
+| fast_devices_slow_passives | 13.54 dB | 121.5 GHz | -14.9 dB | -17.2 dB | 8.3 | 0.92 / 0.97 dB | +0.36 dB |
 
-These figures are from the gain cell with Ce of 0.39 pF, Rs1 of 50 ohm and Rbs of 3.6 ohm. Slow devices with fast passives miss the specification's 9 dB at 10 GHz by 0.03 dB (8.89 dB with the cell before). The gain there is 1.4 dB below slow_hot's 10.36 dB. We take the cause to be the bcs cap_cmim, which leave Cb smaller against the slow devices' base capacitance, so more of the drive is divided away, but we have not separated it from the other passives. The row cannot be kept in the configuration, because a row's `at` reaches only supply, temperature and parameters, not the passives' corner, so the miss is listed here and in the datasheet. The cell current there is 6.16 mA, against 6.23 mA at slow_hot (biasop deck, schematic bias paths), so the loss is not in the bias. The rppd terminations are about 10% low with bcs passives, and by our estimate from the termination's reflection that takes about 0.4 dB off the wave on the input line, where slow_hot's high terminations add about as much.
+These figures are from the core with its current-density wiring (via arrays on the cell current's path and a TopMetal1 ground rail) and the gain cell with Ce of 0.39 pF, Rs1 of 50 ohm and Rbs of 3.6 ohm. Slow devices with fast passives miss the specification's 9 dB at 10 GHz by 0.05 dB (8.97 dB before the wiring changed, 8.89 dB with the cell before that). The gain there is 1.4 dB below slow_hot's 10.36 dB. We take the cause to be the bcs cap_cmim, which leave Cb smaller against the slow devices' base capacitance, so more of the drive is divided away, but we have not separated it from the other passives. The row cannot be kept in the configuration, because a row's `at` reaches only supply, temperature and parameters, not the passives' corner, so the miss is listed here and in the datasheet. The cell current there is 6.16 mA, against 6.23 mA at slow_hot (biasop deck, schematic bias paths), so the loss is not in the bias. The rppd terminations are about 10% low with bcs passives, and by our estimate from the termination's reflection that takes about 0.4 dB off the wave on the input line, where slow_hot's high terminations add about as much.
 
 ## Bias, taps and detectors
 
