@@ -92,7 +92,7 @@ Each row names the run that covers it. Figures come from one run of `.ci/run` on
    * - R16
      - Detector shot noise at the comparator is about 0.24 dB rms a decision, which no budget holds, and ngspice devices are silent in transient.
      - serious
-     - A noise bench estimates the noise of one decision from .noise, over the autozero and signal samples, and refers it to gain. The tail current was doubled. No change inside the detector chain reaches 0.1 dB rms while the chain settles to 0.1% in 20 ns, so the row stays open.
+     - A noise bench estimates the noise of one decision from .noise, over the autozero and signal samples, and refers it to gain. The tail current was doubled. Doubling it again gave 0.26 dB at typ, because the squarer converts less at the higher current, and was not kept. Repeated strobes leave at least 0.19 dB, because the autozero sample is common to them. No change inside the detector chain reaches 0.1 dB rms while the chain settles to 0.1% in 20 ns, so the row stays open.
      - detnoise bench at every corner (project row detector_noise, 0.1 dB rms, an estimate). Run: 0.27 dB rms at typ, 0.40 at slow_hot, 0.19 at fast_cold and slow_cold, an estimate (detnoise bench, schematic). Open after the recorded attempts.
    * - R17
      - With vcc up and vddl at 0 V, the rppd loads pull the detector outputs to vcc and the series capacitors couple about 3 V onto floating thin-oxide gates.
