@@ -71,6 +71,30 @@ proc run_deck {name} {
     return $text
 }
 
+# A transient can stall on a vanishing step at one time point, such as its end
+# or a clock edge, and run through on a slightly shorter limit, which moves every
+# time point. Each limit in turn replaces @LIMIT@ in the deck. A stalled
+# attempt's log is kept under its limit, any other failure stops at once, and
+# the limit that ran is returned.
+proc run_on_limits {name title limits text} {
+    global env
+    foreach limit $limits {
+        write_deck $name $title [string map [list @LIMIT@ $limit] $text]
+        if {![catch {run_deck $name} message]} {
+            return $limit
+        }
+        set log [file join $env(SIGNOFF_DIR) $name.log]
+        set handle [open $log r]
+        set stalled [string match "*Timestep too small*" [read $handle]]
+        close $handle
+        if {!$stalled} {
+            error $message
+        }
+        file rename -force $log [file join $env(SIGNOFF_DIR) ${name}_$limit.log]
+    }
+    error "$name stalls on every limit of $limits"
+}
+
 # figures printed as "name = number" in a log
 proc log_figure {text name} {
     if {![regexp -line "^$name = (\\S+)" $text -> value] || ![string is double -strict $value]} {

@@ -116,24 +116,9 @@ wrdata selftest_tran.txt v(clk) v(sdo) v(done)
 .endc}]
 }
 
-# The log of a stalled attempt is kept under its step
 proc run_sequence {tone level stop} {
-    global env
-    foreach step [transient_steps $tone] {
-        write_deck selftest_tran "KOBRA self-test sequence" "[fixture $tone $level 1][transient_control $step $stop]"
-        if {![catch {run_deck selftest_tran} message]} {
-            return $step
-        }
-        set log [file join $env(SIGNOFF_DIR) selftest_tran.log]
-        set handle [open $log r]
-        set text [read $handle]
-        close $handle
-        if {![string match "*Timestep too small*" $text]} {
-            error $message
-        }
-        file rename -force $log [file join $env(SIGNOFF_DIR) selftest_tran_$step.log]
-    }
-    error "the sequence stalls on every step of [transient_steps $tone]"
+    return [run_on_limits selftest_tran "KOBRA self-test sequence" [transient_steps $tone] \
+        "[fixture $tone $level 1][transient_control @LIMIT@ $stop]"]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "selftest.tcl"} {

@@ -89,20 +89,24 @@ puts [format "vce_dc_max_v = %.4f" [expr {max($max0, $max1, $max2)}]]
 # nanosecond, in which the Q0 base bias settles to the drive. The step limit
 # keeps 20 points a period at 20 GHz and 100 at 2 GHz. At 20 GHz the step
 # control takes about 0.8 ps, and neither the limit nor trtol may be raised
-# there: gear on 2.4 ps with xtrtol of 7 lowered vce_max by 4 mV.
+# there: gear on 2.4 ps with xtrtol of 7 lowered vce_max by 4 mV. A run that
+# stalls is run again on a shorter limit: at 2 GHz with test_en high, 5 ps
+# stalled at the run's last time point, and 4 ps moved vce_max by 0.01 mV.
 set worst -1e9
 set stack_sum -1e9
 set stack_worst {}
-foreach {tone name stop limit} {20e9 20g 3n 2.5p 2e9 2g 4n 5p} {
+foreach {tone name stop limits} {20e9 20g 3n {2.5p 2.25p} 2e9 2g 4n {5p 4p}} {
     foreach {state level} [list low 0 high {{vddl}}] {
         set drive "vrf src 0 dc 0 sin(0 [format %.6g [emf $in1db]] $tone)"
-        write_deck swing_${name}_$state "KOBRA swing at 1 dB compression, [expr {$tone / 1e9}] GHz, test_en $state" "[fixture $level $running_clock $drive]
+        run_on_limits swing_${name}_$state "KOBRA swing at 1 dB compression, [expr {$tone / 1e9}] GHz, test_en $state" $limits "[fixture $level $running_clock $drive]
 .control
-tran 1p $stop 1n $limit
+tran 1p $stop 1n @LIMIT@
 [join [stack_lines $cells] "\n"]
 .endc
 .include [file join [pwd] build bench hbt_top.inc]"
-        set log [run_deck swing_${name}_$state]
+        set handle [open [file join $env(SIGNOFF_DIR) swing_${name}_$state.log] r]
+        set log [read $handle]
+        close $handle
         set value [log_figure $log vce_max_v]
         puts [format "vce_max_%s_%s_v = %.4f" $name $state $value]
         set worst [expr {max($worst, $value)}]

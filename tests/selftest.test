@@ -83,7 +83,7 @@ test selftest-12 {any other ngspice failure stops at once} -body {
 test selftest-13 {three stalls fail the bench} -body {
     fake_attempts [list $stall $stall $stall]
     run_sequence 5e9 -35 520n
-} -returnCodes error -result {the sequence stalls on every step of 2e-11 1.92e-11 1.84e-11}
+} -returnCodes error -result {selftest_tran stalls on every limit of 2e-11 1.92e-11 1.84e-11}
 
 removeDirectory selftest_run
 unset env(SIGNOFF_DIR)
