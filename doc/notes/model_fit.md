@@ -86,4 +86,20 @@ The S21 fit takes about 7 s of each run. A CI run spends about 3 CPU minutes on 
 - The detector law gain a^2 / (1 + (a/sat)^2) missed the typ points by -10% to +12% from 2 to 30 mV, because the gain stage clips near 0.6 V and the knee is sharper than a squarer's own. The sixth-power law holds within 1.4% there (model bench, typ, extracted core).
 - A Rapp law with its gain, saturation and smoothness all free put the model's 1 dB point 0.16 dB above the transistors' at typ (6.888 against 6.732 dBm), with the law within 0.10 dB of the ramp. The law now keeps the transistors' gain and 1 dB point and fits only its smoothness (model bench, typ, extracted core).
 - With the planted fault, the law is soft enough to compress at -30 dBm already, and the model's stepped drive, referred to its first levels, read 1.41 dBm against the law's -0.12 dBm. The model's 1 dB point is now referred to its own small-signal S21 at the tone (model bench with the fault, typ, extracted core).
-- With the planted fault at fast_cold the ramp stalls at 9.9 ns, near +2 dBm, on a 3e-24 s step in the bias generator's QS1, so the fault leaves the row unmeasured there. It misses the row at the other three corners, with -0.12 dBm at typ, -3.43 dBm at slow_hot and -3.69 dBm at slow_cold (model bench with the fault, extracted core). At typ it misses by 0.12 dB only.
+- With the planted fault at fast_cold the ramp stalls at 9.89 ns, near +2 dBm, on a 3e-24 s step in the bias generator's QS1, so the fault leaves the row unmeasured there and signoff counts it as an error, not a catch. The other three corners fail the row, with -0.234 dBm at typ, -3.587 dBm at slow_hot and -3.782 dBm at slow_cold (model bench with the fault, four corners, schematic with the extracted core). At typ it fails by 0.23 dB only.
+- We looked for a milder slip that still fails the row but leaves a value at every corner, and found none. Each candidate below was patched alone and run on the model bench at the four corners (schematic with the extracted core). Figures are op1db_20g_dbm in the order typ, slow_hot, fast_cold, slow_cold.
+
+| Slip | op1db_20g_dbm | What went wrong |
+|---|---|---|
+| RS2 l=4.764e-6, a wrong digit | 1.829, 0.712, stall, 1.418 | fast_cold stalls at 9.99 ns on QHD1, no corner below 0 |
+| RBR l=4.616e-6, the replica's Rb ten times short | 4.756, 2.301, 6.563, 4.660 | every corner measured, none below 0 |
+| RC2 l=8.53e-6, two digits swapped | 6.610, 5.326, 7.457, stall | slow_cold stalls at the first time point on QHD2 |
+| RC2 w=1e-6, a wrong digit | stall, stall, 7.279, stall | QS2 saturates, three corners stall |
+| xrto w=100e-6, back termination ten times low | 3.675, fit fails, 4.563, 3.599 | CELL_POLE_GHZ runs to infinity at slow_hot |
+| xrto w=1e-6, back termination ten times high | 10.194, 8.841, fit fails, 9.975 | the 1 dB point rises |
+| lout=9p, a dropped digit | 5.879, 4.838, 6.647, fit fails | CE_ZERO_GHZ runs to infinity at slow_cold |
+| le=200p or le=2p | within 0.3 dB of the clean figures | |
+| lbr=400p in kobra_top | 6.811, 5.986, fit fails, 6.842 | CE_ZERO_GHZ runs to infinity at fast_cold |
+
+- A slip in the split scales the cells' current by a ratio of resistors, so it bites at every corner alike. The clean 1 dB points at slow_hot and fast_cold are only 1.9 dB apart, so a slip that takes slow_hot 1 dB below 0 leaves fast_cold near +1 dBm, and the ramp's +2 dBm drive then lies some 9 dB past its input 1 dB point. RS2 l=4.764e-6 already stalls there with slow_hot still at 0.712 dBm. With that slip the supply current at fast_cold falls from 31.0 to 16.9 mA (an .op of the fast_cold ramp deck run by hand). The same deck as a transient shows the output peaking at 0.22 V near 6.5 ns and falling to 0.08 V by 9.9 ns while the drive still rises, with vb0 steady within 4 mV, so the stall comes from the overdriven amplifier and not from the bias loop.
+- A short replica base resistor (RBR) spares fast_cold, where beta is highest, but RBR ten times short already removes 90% of the replica's base drop and takes only 3.25 dB off at slow_hot. The slips in the terminations and the lines move the S21 shape enough that a pole or zero of the fit runs off at one corner, so the bench gives no value there.
