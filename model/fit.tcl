@@ -143,12 +143,16 @@ proc fit::s21_db {p hz} {
     return [expr {[dict get $p GAIN_10G_DB] + 20 * log10([s21_shape $p $hz] / [s21_shape $p 10e9])}]
 }
 
-# every parameter but the gain is fitted as its logarithm, so it stays positive
+# Every parameter but the gain is fitted as its logarithm, so it stays positive.
+# A pole or zero that the curve does not need runs off towards infinity, so each
+# is held between 1 MHz and 10 THz, where it moves S21 below 200 GHz by less than
+# 0.01 dB, and the Q between 0.05 and 100.
 proc fit::s21_params {values} {
     variable s21_names
     set p [dict create GAIN_10G_DB [lindex $values 0]]
     foreach name [lrange $s21_names 1 end] value [lrange $values 1 end] {
-        dict set p $name [expr {exp($value)}]
+        lassign [expr {$name eq "LINE_PAIR_Q" ? {0.05 100.0} : {0.001 1e4}}] low high
+        dict set p $name [expr {min(max(exp($value), $low), $high)}]
     }
     return $p
 }

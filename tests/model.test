@@ -46,6 +46,19 @@ test model-pair-s21 {the law's value at 40 GHz} -body {
 } -match within -result {10.2527 0.0005}
 
 # WORST OF A BAND, BOTH ORDERS
+# A rippled curve, as a mismatched termination gives, needs no cell pole, which
+# runs off to infinity unless it is held at its bound
+test model-unneeded-pole {a pole the curve does not need stays a number} -body {
+    set points {}
+    for {set k 0} {$k <= 90} {incr k} {
+        set hz [expr {0.02e9 * 10 ** ($k * 3.74 / 90.0)}]
+        set x [expr {$hz / 1e9}]
+        set h2 [expr {($x / 0.15) ** 2 / (1 + ($x / 0.15) ** 2) * (1 + 0.3 * sin($x / 5.0))}]
+        lappend points [list $hz [expr {10 + 10 * log10($h2)}]]
+    }
+    format %.0f [dict get [fit::s21 $points] CELL_POLE_GHZ]
+} -result 10000
+
 test model-worst-first {the larger error first} -body {
     set p [dict create GAIN_10G_DB 10 LOW_CORNER_GHZ 1e-6 FEED_POLE_GHZ 1 FEED_ZERO_GHZ 1 \
         LOSS_POLE_GHZ 1 LOSS_ZERO_GHZ 1 CE_ZERO_GHZ 1e6 CELL_POLE_GHZ 1e6 LINE_PAIR_GHZ 1e6 LINE_PAIR_Q 1]

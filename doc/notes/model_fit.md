@@ -85,8 +85,8 @@ The S21 fit takes about 7 s of each run. A CI run spends about 3 CPU minutes on 
 - The ramp stalled at fast_cold and slow_cold with "Timestep too small" in the bias generator's sink QK1 at the first time point. Without the detectors the gain-stage bias lines ibgs_i and ibgs_o were open. They are now loaded by PMOS diodes as the gain stages load them, and the preamp's line ibpre as the preamp loads it (model bench, fast_cold and slow_cold, extracted core).
 - The detector law gain a^2 / (1 + (a/sat)^2) missed the typ points by -10% to +12% from 2 to 30 mV, because the gain stage clips near 0.6 V and the knee is sharper than a squarer's own. The sixth-power law holds within 1.4% there (model bench, typ, extracted core).
 - A Rapp law with its gain, saturation and smoothness all free put the model's 1 dB point 0.16 dB above the transistors' at typ (6.888 against 6.732 dBm), with the law within 0.10 dB of the ramp. The law now keeps the transistors' gain and 1 dB point and fits only its smoothness (model bench, typ, extracted core).
-- With the planted fault, the law is soft enough to compress at -30 dBm already, and the model's stepped drive, referred to its first levels, read 1.41 dBm against the law's -0.12 dBm. The model's 1 dB point is now referred to its own small-signal S21 at the tone (model bench with the fault, typ, extracted core).
-- With the planted fault at fast_cold the ramp stalls at 9.89 ns, near +2 dBm, on a 3e-24 s step in the bias generator's QS1, so the fault leaves the row unmeasured there and signoff counts it as an error, not a catch. The other three corners fail the row, with -0.234 dBm at typ, -3.587 dBm at slow_hot and -3.782 dBm at slow_cold (model bench with the fault, four corners, schematic with the extracted core). At typ it fails by 0.23 dB only.
+- With the first planted fault, RS2 of kobra_bias ten times too long, the law is soft enough to compress at -30 dBm already, and the model's stepped drive, referred to its first levels, read 1.41 dBm against the law's -0.12 dBm. The model's 1 dB point is now referred to its own small-signal S21 at the tone (model bench with the fault, typ, extracted core).
+- With that fault at fast_cold the ramp stalls at 9.89 ns, near +2 dBm, on a 3e-24 s step in the bias generator's QS1, so the fault leaves the row unmeasured there and signoff counts it as an error, not a catch. The other three corners fail the row, with -0.234 dBm at typ, -3.587 dBm at slow_hot and -3.782 dBm at slow_cold (model bench with the fault, four corners, schematic with the extracted core). At typ it fails by 0.23 dB only.
 - We looked for a milder slip that still fails the row but leaves a value at every corner, and found none. Each candidate below was patched alone and run on the model bench at the four corners (schematic with the extracted core). Figures are op1db_20g_dbm in the order typ, slow_hot, fast_cold, slow_cold.
 
 | Slip | op1db_20g_dbm | What went wrong |
@@ -103,3 +103,5 @@ The S21 fit takes about 7 s of each run. A CI run spends about 3 CPU minutes on 
 
 - A slip in the split scales the cells' current by a ratio of resistors, so it bites at every corner alike. The clean 1 dB points at slow_hot and fast_cold are only 1.9 dB apart, so a slip that takes slow_hot 1 dB below 0 leaves fast_cold near +1 dBm, and the ramp's +2 dBm drive then lies some 9 dB past its input 1 dB point. RS2 l=4.764e-6 already stalls there with slow_hot still at 0.712 dBm. With that slip the supply current at fast_cold falls from 31.0 to 16.9 mA (an .op of the fast_cold ramp deck run by hand). The same deck as a transient shows the output peaking at 0.22 V near 6.5 ns and falling to 0.08 V by 9.9 ns while the drive still rises, with vb0 steady within 4 mV, so the stall comes from the overdriven amplifier and not from the bias loop.
 - A short replica base resistor (RBR) spares fast_cold, where beta is highest, but RBR ten times short already removes 90% of the replica's base drop and takes only 3.25 dB off at slow_hot. The slips in the terminations and the lines move the S21 shape enough that a pole or zero of the fit runs off at one corner, so the bench gives no value there.
+- A pole or zero that a curve does not need ran off to infinity in the fit, and the parameter file refused it, so a rippled S21 gave no value. Each is now held between 1 MHz and 10 THz (the Q between 0.05 and 100), where it moves S21 below 200 GHz by less than 0.01 dB. The clean fits at the four corners are unchanged to the printed digits (model bench, extracted core).
+- With that, the back termination ten times too wide (xrto w=100e-6 in kobra_top) gives a value at every corner and misses model_s21_error at two: 0.629 dB at typ, 0.461 at slow_hot, 0.794 at fast_cold and 0.440 at slow_cold, with S21 at 10 GHz falling to 2.5 to 4.5 dB (model bench with the fault, four corners, extracted core). It is the planted fault model_rto_width, and the row it names is model_s21_error. The split resistor slip, which failed op1db_20g at three corners but stalled at fast_cold, is no longer planted.
