@@ -20,47 +20,22 @@ KOBRA is a broadband gain block for the receive path of an optical link, built a
  kobra_bias: iref mirror, cascode divider, detector and comparator bias
 ```
 
-## Results at typical
+## Results
 
-The amplifier rows below come from the drawn and extracted kobra_core (Magic, capacitance only) between the lumped lines, with every other block as its schematic (xschem leaf cells and SPICE levels), at the typical corner. They come from one run of `.ci/run` on a clean clone of this tree, whose `signoff run signoff/kobra.toml` simulates every bench at the four corners and the mismatch samples. The View column says whether the row's circuit includes the extracted core. The real-number model and the controller's flow are not built, so the model rows and the flow rows are open.
+The datasheet (doc/datasheet.md) gives every figure at the four corners, with its source and its run, the self-test's error budget, the plots, and what was not run. Its figures come from one run of `.ci/run` on a clean clone of this tree. In that run:
 
-| Figure | Typical | Limit | Bench | View |
-|---|---|---|---|---|
-| S21 at 10 GHz | 11.30 dB | 9 dB or more | sp | extracted core |
-| Upper -3 dB frequency | 98.6 GHz | 70 GHz or more | sp | extracted core |
-| Lower -3 dB frequency, bench bias tees | 0.10 GHz or less | 1 GHz or less | sp | extracted core |
-| Largest S11, 1 to 60 GHz | -16.4 dB | -8 dB or less | sp | extracted core |
-| Largest S22, 1 to 60 GHz | -15.6 dB | -8 dB or less | sp | extracted core |
-| Least Rollett K, 0.1 to 200 GHz, Lbr at 0 to 50 pH | 15.0 | above 1 (project row 1.2) | sp | extracted core |
-| Largest delta, 0.1 to 200 GHz | 0.16 | below 1 | sp | extracted core |
-| Gain of a 10 GHz tone, whole circuit | 11.25 dB | 9 dB or more | whole | extracted core |
-| Supply power, test mode off | 118.8 mW | 170 mW or less | whole | extracted core |
-| Largest sg13_lv terminal voltage, test_en toggle | 1.23 V | 1.32 V or less (project row) | whole | extracted core |
-| Largest sg13_lv terminal voltage, supply ramps | 1.20 V | 1.32 V or less (project row) | powerup | extracted core |
-| Self-test code at 5 GHz, -35 dBm | 14, read as 11.25 dB | | selftest | extracted core |
-| S21 at 5 GHz, test_en low | 11.38 dB | | selftest | extracted core |
-| Code against S21 at 5 GHz | 0.13 dB | 1 dB or less | selftest | extracted core |
-| 20 log(1 + S11) at 5 GHz | 0.00 dB | | selftest | extracted core |
-| S21 shift at 5 GHz, test_en high with mute low | 0.0001 dB | 0.1 dB or less (project row) | mute | extracted core |
-| Detector-ratio error, worst of 20 samples | 0.20 dB | 1 dB or less | detector | extracted core as the bias load |
-| Residual comparator offset, worst of 20 samples | 0.49 dB (3.70 mV per dB at the preamp) | 1 dB or less | comparator | schematic |
-| Sum of the two, worst samples | 0.69 dB | 1 dB or less | detector, comparator | schematic |
-| Decision noise referred to gain, estimate from .noise | 0.27 dB rms | 0.1 dB or less (project row, open) | detnoise | schematic |
-| Largest HBT Vce at 1 dB compression, 20 and 2 GHz | 1.507 V (open) | 1.5 V or less | swing | extracted core |
-| Output 1 dB compression at 20 GHz, transistors | 6.9 dBm | 0 dBm or more (model row), 3 dBm (project row) | swing | extracted core |
-| Ringing 300 ps after an edge, Lbr 0 to 50 pH, fast_cold | 0.005 of the first | 0.1 or less (project row) | kick | extracted core |
-| Cell current overshoot, 10% iref step | 2.8% | 10% or less | bias | extracted core |
-| Noise figure at 20 GHz (stretch) | 5.6 dB | 7 dB or less | noise | extracted core |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic | RTL |
+- S21 at 10 GHz is 10.34 dB (slow_hot) to 12.22 dB (fast_cold), and the upper -3 dB frequency 70.1 GHz at slow_hot, 86.3 at slow_cold, 98.1 at typ and 127.5 at fast_cold, where S21 peaks 1.46 dB above its 10 GHz value. S11 and S22 stay at -13.4 dB or less from 1 to 60 GHz, and K at 8.4 or more with Lbr from 0 to 50 pH (extracted core).
+- The supply power with test mode off is 118.8 mW at typ (extracted core).
+- The self-test code lies within 0.12 dB of S21 at 5 GHz at typ, 0.06 at fast_cold, 0.36 at slow_cold and 0.80 dB at slow_hot, where S21 sits on the threshold of code 12 (extracted core). The detector-ratio error and residual comparator offset add to 0.69 dB over 20 mismatch samples (schematic).
+- The real-number model, fitted at each corner to the extracted core's runs, gives an output 1 dB compression point at 20 GHz of 5.55 dBm or more, and its S21 at 10 GHz lies within 0.008 dB of the transistors'.
+- The controller routes with no violation, with 0.192 ns of setup and 0.056 ns of hold slack over the slow and fast corners with a 5% derate.
 
-`signoff/core.toml` signs off the drawn core alone: zero DRC errors in the kit's deck, an LVS match, and S21 at 10 GHz of the core between the lumped lines at typ, slow_hot and fast_cold (SIGNOFF PASS).
+`signoff/core.toml` signs off the drawn core alone: zero DRC errors in the kit's deck, an LVS match, and S21 at 10 GHz of the core between the lumped lines at typ, slow_hot and fast_cold (SIGNOFF PASS). `signoff/kobra.toml` ends SIGNOFF OPEN, and `signoff/pending` lists what fails, with its best figure:
 
-At the other three corners (same run) every row above holds except these, which `signoff/pending` lists with their causes:
+- The largest HBT Vce at full swing, 1.507 to 1.518 V against 1.5 V, on Q2 of the first cell with the 20 GHz drive, and 1.509 V at fast process, 3.78 V and 85 C.
+- The decision noise of the self-test, 0.19 to 0.40 dB rms against the project's 0.1 dB, an estimate from .noise.
 
-- The largest Vce, 1.504 to 1.516 V, on Q2 of the first cell at 20 GHz, and 1.506 V at fast process, 3.78 V and 85 C. The stack sum leaves no shift of the DC shares with margin in every case.
-- The decision noise, 0.19 to 0.40 dB rms, an estimate.
-
-S21 at 10 GHz spans 10.36 dB (slow_hot) to 12.24 dB (fast_cold). The upper -3 dB frequency is 70.2 GHz at slow_hot, 86.7 GHz at slow_cold and 128.0 GHz at fast_cold, where S21 peaks 1.33 dB above its 10 GHz value. The self-test code stays within 0.37 dB of S21 at every corner, worst at slow_cold (0.37 dB) and slow_hot (0.31 dB). A CI run took 132 CPU minutes and 21 minutes on 8 cores. Its longest bench is selftest, about 8 CPU minutes a corner (480 to 520 s of analysis).
+CI_COST_LINE
 
 ## Running it
 
