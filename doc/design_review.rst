@@ -23,7 +23,7 @@ Each row names the run that covers it. Figures come from one run of `.ci/run` on
      - HBTs outside the amplifier exceed 1.5 V Vce: level-shifting followers, a beta helper on vcc and unbiased stacks. A swing run with test_en low only would miss them.
      - serious
      - No followers shift into the vddl domain. Every HBT of the IP, biased or not, sits at 1.4 V DC or less by collector drops, standby current or a resistive partition. The detector's input follower has a collector resistor of 0.28 of its emitter resistor, so its Vce stays near 1.0 V at every supply and a full-swing output at the tap leaves it under 1.5 V. The detector's pair bases sit at 0.50 vcc, so its idle tail units stay below 1.47 V when the tone at the pair bases lifts the tail.
-     - swing bench, test_en low and high, 20 GHz and 2 GHz drives, vce_max_v over every npn13G2 of the netlists. Run: at the four corners and at fast process, 3.78 V and 85 C. The detector follower first reached 1.575 V at fast_cold with the 2 GHz drive, which the larger collector resistor brought to 1.48 V. The output detector's tail units, idle with test_en low, rode the 2 GHz tone up to 1.524 V at 3.78 V and 85 C, and stay at 1.455 V with the pair bases at 0.50 vcc. Q2 of the first gain cell reaches 1.504 to 1.516 V at 20 GHz at the four corners and 1.506 V at 3.78 V and 85 C, so rows vce_max and vce_max_hot_high stay open (swing bench, extracted core).
+     - swing bench, test_en low and high, 20 GHz and 2 GHz drives, vce_max_v over every npn13G2 of the netlists. Run: at the four corners and at fast process, 3.78 V and 85 C. The detector follower first reached 1.575 V at fast_cold with the 2 GHz drive, which the larger collector resistor brought to 1.48 V. The output detector's tail units, idle with test_en low, rode the 2 GHz tone up to 1.524 V at 3.78 V and 85 C, and stay at 1.455 V with the pair bases at 0.50 vcc. Q2 of the first gain cell reaches 1.507 to 1.518 V at 20 GHz at the four corners and 1.509 V at 3.78 V and 85 C, so rows vce_max and vce_max_hot_high stay open (swing bench, extracted core).
    * - R3
      - With test_en low, unbiased shifters would float the DAC string and preamp gates to about 3.3 V across thin oxide.
      - serious
@@ -38,7 +38,7 @@ Each row names the run that covers it. Figures come from one run of `.ci/run` on
      - The detectors see V(rfin) = a1 (1 + S11), not the incident wave. At the rppd corners 20 log(1 + S11) reaches about 0.5 dB.
      - serious
      - Budgeted at 0.5 dB, which leaves 0.25 dB for quantization and 0.25 dB for detector and comparator at a corner. The input termination is sized against the Rb feeds and the tap so that the term is centred at typ. Stated in the datasheet.
-     - selftest bench prints match_5g_db beside code_error_db, and the sp bench prints match_5g_db. Run: at the four corners: 0.00 dB at typ, +0.18 dB at slow_hot, -0.27 dB at fast_cold and +0.29 dB at slow_cold, and -0.43 dB at the crossing of slow devices with fast passives (selftest bench, extracted core).
+     - selftest bench prints match_5g_db beside code_error_db, and the sp bench prints match_5g_db. Run: at the four corners: 0.00 dB at typ, +0.17 dB at slow_hot, -0.27 dB at fast_cold and +0.28 dB at slow_cold (selftest bench, extracted core), and -0.44 dB at the crossing of slow devices with fast passives (sp bench, extracted core).
    * - R6
      - A common mode shifted down from vcc spreads by 0.5 V over the corners, and the preamp pairs turn off at slow_cold.
      - serious
@@ -53,12 +53,12 @@ Each row names the run that covers it. Figures come from one run of `.ci/run` on
      - A constant series R for Q = 15 at 70 GHz overstates line loss at 10 GHz and drops DC along the output line.
      - serious
      - Each line section has its metal's DC resistance and three R-L branches, so Q rises about as the square root of frequency (6.6 at 10 GHz, 14 at 70 GHz).
-     - sp bench, S21 at 10 GHz at every corner, and the swing bench's operating point of every stack. Run: at the four corners: 11.30 dB at typ, 10.36 to 12.24 dB over the corners (sp bench, extracted core). DC Vce of every stack device 1.04 to 1.28 V (swing bench).
+     - sp bench, S21 at 10 GHz at every corner, and the swing bench's operating point of every stack. Run: at the four corners: 11.28 dB at typ, 10.34 to 12.22 dB over the corners (sp bench, extracted core). DC Vce of every stack device 1.04 to 1.28 V (swing bench).
    * - R9
      - K above 1 shown without base-return inductance hides a negative emitter resistance of Q2 near 200 GHz.
      - serious
      - Lbr of 40 pH with Q of 10 on every cascode base decoupling, in kobra_lines, as a parameter of kobra_top so that benches can sweep it.
-     - sp bench at every corner with Lbr at 40 pH, and at typ and fast_cold with Lbr at 0, 30 and 50 pH (project row rollett_k_lbr, 1.2 or more). Run: least K 15.0 at typ and 8.8 at fast_cold over Lbr of 0, 30 and 50 pH (sp bench, extracted core). The first cut's K fell to 0.87 at fast_cold with 50 pH.
+     - sp bench at every corner with Lbr at 40 pH, and at typ and fast_cold with Lbr at 0, 30 and 50 pH (project row rollett_k_lbr, 1.2 or more). Run: least K 14.4 at typ and 8.4 at fast_cold over Lbr of 0, 30 and 50 pH (sp bench, extracted core). The first cut's K fell to 0.87 at fast_cold with 50 pH.
    * - R10
      - At slow_hot the four Q0 base currents approach iref, so a plain mirror cannot bias the cells.
      - serious
@@ -108,22 +108,22 @@ Each row names the run that covers it. Figures come from one run of `.ci/run` on
      - Swing sharing cannot hold 1.5 V by itself. The stack sum at 3.78 V and full swing is 4.35 to 4.57 V, and a share set by a base capacitor moves with fT and collapses below the frequency where the base feed stops being large against it.
      - serious
      - R2 and R3 of each string set the Q2 base to about half of the output swing from DC up, and a 10 fF capacitor through 60 ohm holds that share above a few GHz. The cell runs at 6.2 mA so the output 1 dB compression falls to 6 to 8 dBm. The Q1 base stays at AC ground.
-     - swing bench at 20 GHz and 2 GHz, both test_en states, every corner and 3.78 V at 85 C, with the stack sum and shares. Run: stack sum 4.17 V at typ and 4.31 V at fast_cold, shares within 0.08 to 0.23 V, largest Vce of the stack 1.504 to 1.516 V, output 1 dB compression 5.8 to 7.7 dBm (swing bench, extracted core). Equal shares would put each device at 1.46 V at fast_cold, and no shift of the DC shares leaves margin in every case, so rows vce_max and vce_max_hot_high stay open. The 3 ns run at 20 GHz reads a few mV low, because the string nodes settle over several nanoseconds.
+     - swing bench at 20 GHz and 2 GHz, both test_en states, every corner and 3.78 V at 85 C, with the stack sum and shares. Run: stack sum 4.17 V at typ and 4.31 V at fast_cold, shares within 0.08 to 0.23 V, largest Vce of the stack 1.507 to 1.518 V, output 1 dB compression 5.8 to 7.7 dBm (swing bench, extracted core). Equal shares would put each device at 1.46 V at fast_cold, and no shift of the DC shares leaves margin in every case, so rows vce_max and vce_max_hot_high stay open. The 3 ns run at 20 GHz reads a few mV low, because the string nodes settle over several nanoseconds.
    * - R20
      - The gain budget of 10 dB at every corner ignores the first cut's spread of -1.5 and +1.5 dB about typical.
      - serious
      - Re is rppd in place of rsil, whose sheet rises 38% from -20 to 85 C, and the typical gain carries the remaining spread.
-     - sp bench at every corner. Run: S21 at 10 GHz 10.36 dB at slow_hot and 12.24 dB at fast_cold about 11.30 dB at typ (sp bench, extracted core), and 8.97 dB at the crossing of slow devices with fast passives, which is listed.
+     - sp bench at every corner. Run: S21 at 10 GHz 10.34 dB at slow_hot and 12.22 dB at fast_cold about 11.28 dB at typ (sp bench, extracted core), and 8.95 dB at the crossing of slow devices with fast passives, which is listed.
    * - R21
      - Small base capacitors move the Q2 base-return mode above 200 GHz, with up to -74 ohm at its base, and K from 0.1 to 200 GHz passes it. A stability resistor under about 50 ohm oscillates.
      - serious
-     - 60 ohm in series with the 10 fF of the Q2 base. The Q1 base has 2 pF behind 50 ohm, which gave the bandwidth at slow_hot with K of 8.8 or more.
+     - 60 ohm in series with the 10 fF of the Q2 base. The Q1 base has 2 pF behind 50 ohm, which gave the bandwidth at slow_hot with K of 8.4 or more.
      - kick bench at fast_cold with Lbr at 0, 30 and 50 pH (project row kick_decay), and the sp bench's K. Run: late ringing 0.005 of the early ringing at fast_cold for every Lbr, with Rs1 at 50 ohm as with 60 (kick bench, extracted core).
    * - R22
      - Five fixed single-emitter npn13G2 cells in place of an Nx=5 device add about 3 fF of collector-substrate capacitance on every collector.
      - serious
      - npn13G2 devices are made by the kit's KLayout PCell at the schematic's Nx, one at a time, and read into Magic after gds readonly true.
-     - core configuration's LVS (device sizes within 1%) and the sp bench on the extracted core. Run: core configuration: zero DRC errors, LVS match with every device within 1%, SIGNOFF PASS. The drawn core first cost 0.4 dB at 10 GHz and 11 GHz of bandwidth at slow_hot against the schematic, mostly the plates of Cby and Cb, which load the Q1 and Q0 bases whichever way they are turned. With the cell's Ce at 0.39 pF, Rs1 at 50 ohm and Rbs at 3.6 ohm the extracted core reaches 70.2 GHz at slow_hot, 86.7 at slow_cold, 98.6 at typ and 128.0 at fast_cold, with 1.33 dB of peaking at fast_cold (sp bench, extracted core).
+     - core configuration's LVS (device sizes within 1%) and the sp bench on the extracted core. Run: core configuration: zero DRC errors, LVS match with every device within 1%, SIGNOFF PASS. The drawn core first cost 0.4 dB at 10 GHz and 11 GHz of bandwidth at slow_hot against the schematic, mostly the plates of Cby and Cb, which load the Q1 and Q0 bases whichever way they are turned. With the cell's Ce at 0.39 pF, Rs1 at 50 ohm and Rbs at 3.6 ohm, and the DC path drawn within the kit's current-density limits, the extracted core reaches 70.1 GHz at slow_hot, 86.3 at slow_cold, 98.1 at typ and 127.5 at fast_cold, with 1.46 dB of peaking at fast_cold (sp bench, extracted core).
    * - R23
      - With the synchroniser the sequence is 99 cycles and its start moves by one cycle with the phase of test_en, so a 510 ns transient leaves under one cycle for the last sdo bit.
      - minor
