@@ -33,3 +33,4 @@ The drawn core took the schematic's 63.8 GHz down to 52.5 GHz at slow_hot. We tr
 - Turning Cby over bought nothing, because Cby ties a2 to b1 at these frequencies and a plate on either node loads the Q1 base alike.
 - Every change that lifts slow_hot peaks fast_cold by about as much. At 70 GHz S21 stands 3.0 dB below its 10 GHz value at slow_hot and 1.2 dB above it at fast_cold, so the spread between the corners uses 4.2 dB of the 4.5 dB that the 70 GHz row and the 1.5 dB peaking row leave together.
 - With Ce at 0.39 pF, Rs1 at 50 ohm and Rbs at 3.6 ohm the sp bench gives 70.2 GHz at slow_hot, 98.6 GHz at typ, 86.7 GHz at slow_cold and 128.0 GHz at fast_cold, with 1.33 dB of peaking at fast_cold and least K of 8.8 with Lbr swept (sp bench, four corners, extracted core). The row is met with 0.2 GHz to spare.
+- The DC path of the core was then drawn within the kit's current-density limits (the note on DC current density in the drawn core). Its via arrays and plates add capacitance on out, c0, c1 and between the stacked nodes, and the sp bench now gives 70.1 GHz at slow_hot, 98.1 GHz at typ, 86.3 GHz at slow_cold and 127.5 GHz at fast_cold, with 1.46 dB of peaking at fast_cold and least K of 8.4 with Lbr swept (sp bench, four corners, extracted core). The row is met with 0.1 GHz to spare, and the peaking row with 0.04 dB.
