@@ -86,9 +86,11 @@ vload pl 0 dc 0 ac 0 portnum 2 z0 50
 # the tone's integration error stays the same at every frequency. Trapezoidal
 # integration holds the tone's amplitude at that step, where gear would damp it
 # unless given twice the points. Plain trapezoidal integration stalled in the
-# bias generator's HBTs, so xmu of 0.4 gives it a little damping. xtrtol puts
-# back the usual truncation tolerance of 7, which ngspice lowers to 1 whenever
-# XSPICE bridges are present.
+# bias generator's HBTs, so xmu of 0.48 gives it a little damping. Keep xmu near
+# 0.5, because the damping builds up along the lines. At 0.4 the amplifier's
+# gain at 5 GHz read 0.14 to 0.22 dB below its S21, at 0.48 about 0.05 dB.
+# xtrtol puts back the usual truncation tolerance of 7, which ngspice lowers to
+# 1 whenever XSPICE bridges are present.
 proc transient_step {tone} {
     if {![string is double -strict $tone] || $tone <= 0} {
         error "tone $tone is not a frequency"
@@ -106,7 +108,7 @@ proc transient_steps {tone} {
 
 proc transient_control {step stop} {
     return [string map [list @STEP@ $step @STOP@ $stop] {
-.option method=trap xmu=0.4
+.option method=trap xmu=0.48
 .save v(clk) v(sdo) v(done)
 .control
 set xtrtol=7

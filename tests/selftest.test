@@ -45,7 +45,7 @@ test selftest-9 {a tone that is not a frequency fails} -body {
 
 test selftest-10 {the transient runs damped trapezoidal on the step with xtrtol 7} {
     set control [transient_control 2e-11 520n]
-    list [regexp -line {^tran 2e-11 520n 0 2e-11$} $control] [regexp -line {^\.option method=trap xmu=0.4$} $control] [regexp -line {^set xtrtol=7$} $control]
+    list [regexp -line {^tran 2e-11 520n 0 2e-11$} $control] [regexp -line {^\.option method=trap xmu=0.48$} $control] [regexp -line {^set xtrtol=7$} $control]
 } {1 1 1}
 
 # ngspice stand-ins: each attempt fails with the log text queued for it

@@ -60,6 +60,19 @@ The preamp output settles with a time constant of about 9 ns at slow_hot, from 0
 
 Together they left the latch input about 0.6 mV below the settled output in trial 3, about 0.17 mV at the preamp input. That matches the +0.16 to +0.23 mV needed to turn high, and is of the size of the comparator bench's 0.29 mV trip. The memory term follows the previous trial, so its sign and size change from trial to trial. Both would shrink with a faster preamp. The 220 fF load on op and on that slows it keeps the latch kick from turning into offset, as the note "Latch kick turned into offset by the stored preamp offset" describes, so we did not change the circuit.
 
+## Fix
+
+We set xmu to 0.48 in the selftest bench. Every corner then ran the whole sequence without a stall, and each gives the code that the model gives at its S21.
+
+| Selftest bench, xmu 0.48, extracted core | typ | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| S21 at 5 GHz | 11.37 dB | 10.55 dB | 12.19 dB | 11.11 dB |
+| code | 14 | 12 | 16 | 13 |
+| code error | 0.12 dB | 0.30 dB | 0.06 dB | 0.36 dB |
+| CPU, shared machine | 9.4 min | 9.6 min | 8.8 min | 8.6 min |
+
+With the damping down to about 0.05 dB, the transistors' edge of code 12 at slow_hot still lies about 0.06 dB above the model's from the chain and about 0.08 dB more from the comparator. The model keeps CMP_OFFSET_V at 0 and has no preamp settling, so it reads that edge about 0.15 dB low against the transistors.
+
 ## Runs
 
 | Run, slow_hot unless named | CPU |
@@ -69,3 +82,4 @@ Together they left the latch input about 0.6 mV below the settled output in tria
 | sequence deck with saved nodes, -35 dBm, xmu 0.48 | 7.7 min |
 | sequence deck, xmu 0.5, stalled at 76 ns | 1.2 min |
 | 14 ns fixture runs, six settings at slow_hot, two at each other corner | 7.4 min |
+| selftest bench at the four corners, xmu 0.48 | 36.4 min |

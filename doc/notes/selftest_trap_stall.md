@@ -16,3 +16,5 @@ XQK1, the sink for the input detector's gain stage, sits with its base-collector
 With the stacked gain cell and the buffered detectors, the same trapezoidal transient stalled at typ and 5 GHz on all three steps (20, 19.2 and 18.4 ps), between 60 and 70 ns, naming XQHD1 and XQREF of kobra_bias (selftest bench, typ, schematic). A trapezoidal run of the detector bench stalled at XQREF in the same way, at 0.56 ns. Gear ran through in both benches.
 
 The selftest transient now uses trapezoidal integration with xmu of 0.4, which damps the trapezoidal rule a little. It ran the whole sequence at typ in 8.9 CPU minutes without a stall (code 14, selftest bench, typ, schematic, before the input termination was re-centred). Gear on a 10 ps step, which keeps the tone's error near that of trapezoidal integration on 20 ps, took more than 15 CPU minutes at typ and was stopped there.
+
+That damping read the amplifier's gain at 5 GHz 0.14 to 0.22 dB below its S21 at every corner, which moved the self-test's code edges up by as much. xmu is now 0.48, as the note "Self-test code-12 threshold at slow_hot" describes.
