@@ -26,7 +26,7 @@ The datasheet (doc/datasheet.md) gives every figure at the four corners, with it
 
 - S21 at 10 GHz is 10.34 dB (slow_hot) to 12.22 dB (fast_cold), and the upper -3 dB frequency 70.1 GHz at slow_hot, 86.3 at slow_cold, 98.1 at typ and 127.5 at fast_cold, where S21 peaks 1.46 dB above its 10 GHz value. S11 and S22 stay at -13.4 dB or less from 1 to 60 GHz, and K at 8.4 or more with Lbr from 0 to 50 pH (extracted core).
 - The supply power with test mode off is 118.8 mW at typ (extracted core).
-- The self-test code lies within 0.12 dB of S21 at 5 GHz at typ, 0.06 at fast_cold, 0.36 at slow_cold and 0.80 dB at slow_hot, where S21 sits on the threshold of code 12 (extracted core). The detector-ratio error and residual comparator offset add to 0.69 dB over 20 mismatch samples (schematic).
+- The self-test code lies within 0.12 dB of S21 at 5 GHz at typ, 0.30 at slow_hot, 0.06 at fast_cold and 0.36 at slow_cold (extracted core), and the model gives the same codes. The detector-ratio error and residual comparator offset add to 0.69 dB over 20 mismatch samples (schematic).
 - The real-number model, fitted at each corner to the extracted core's runs, gives an output 1 dB compression point at 20 GHz of 5.55 dBm or more, and its S21 at 10 GHz lies within 0.008 dB of the transistors'.
 - The controller routes with no violation, with 0.192 ns of setup and 0.056 ns of hold slack over the slow and fast corners with a 5% derate.
 
@@ -35,7 +35,7 @@ The datasheet (doc/datasheet.md) gives every figure at the four corners, with it
 - The largest HBT Vce at full swing, 1.507 to 1.518 V against 1.5 V, on Q2 of the first cell with the 20 GHz drive, and 1.509 V at fast process, 3.78 V and 85 C.
 - The decision noise of the self-test, 0.19 to 0.40 dB rms against the project's 0.1 dB, an estimate from .noise.
 
-CI_COST_LINE
+A CI run takes about 137 CPU minutes and 26 minutes of wall time on 8 cores, with other runs going on the machine. Its longest bench is selftest, about 9 CPU minutes a corner, and the OpenROAD flow of the controller takes about 2.5 CPU minutes.
 
 ## Running it
 

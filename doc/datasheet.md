@@ -60,10 +60,10 @@ Every figure comes from one run of `.ci/run` on a clean clone of this tree, whos
 | Output 1 dB compression at 20 GHz, transistors (dBm) | 6.63 | 5.55 | 7.48 | 6.67 | | extracted core, model (20 GHz ramp) |
 | Output 1 dB compression at 20 GHz, transistors, swing bench's reference (dBm) | 6.89 | 5.81 | 7.71 | 6.74 | 3 or more (project row) | extracted core, swing |
 | Model against transistors, S21 at 10 GHz (dB) | 0.006 | 0.001 | 0.008 | 0.000 | 0.5 or less | model and extracted core, model |
-| Self-test code at 5 GHz, -35 dBm | 14 | 11 | 16 | 13 | | extracted core, selftest |
+| Self-test code at 5 GHz, -35 dBm | 14 | 12 | 16 | 13 | | extracted core, selftest |
 | S21 at 5 GHz, test_en low (dB) | 11.37 | 10.55 | 12.19 | 11.11 | | extracted core, selftest |
 | 20 log(1 + S11) at 5 GHz (dB) | 0.00 | 0.17 | -0.27 | 0.28 | | extracted core, selftest |
-| Code against S21 at 5 GHz (dB) | 0.12 | 0.80 | 0.06 | 0.36 | 1 or less | extracted core, selftest |
+| Code against S21 at 5 GHz (dB) | 0.12 | 0.30 | 0.06 | 0.36 | 1 or less | extracted core, selftest |
 | S21 shift at 5 GHz, test_en high and mute low (dB) | 0.0001 | 0.0012 | 0.0006 | 0.0003 | 0.1 or less (project row) | extracted core, mute |
 | Cell current overshoot after a 10% iref step (%) | 2.8 | 0.0 | 8.2 | 0.7 | 10 or less | extracted core, bias |
 | Detector-ratio error, worst of 20 samples (dB) | 0.20 | | | | | schematic, detector |
@@ -110,12 +110,10 @@ The detectors measure the voltage at rfin, which is the incident wave times (1 +
 | Residual comparator offset, nominal | | 0.07 dB at typ, 0.12 dB at slow_hot | schematic, comparator (nominal) |
 | Residual comparator offset, worst of 20 seeds | 0.3 dB | 0.49 dB | schematic, comparator |
 | Detector-ratio error plus comparator offset, 20 seeds | 0.6 dB | 0.69 dB (limit 1 dB) | schematic, detector and comparator |
-| Total at a corner, without mismatch | 0.9 dB | 0.12 (typ), 0.80 (slow_hot), 0.06 (fast_cold), 0.36 dB (slow_cold) | extracted core, selftest |
+| Total at a corner, without mismatch | 0.9 dB | 0.12 (typ), 0.30 (slow_hot), 0.06 (fast_cold), 0.36 dB (slow_cold) | extracted core, selftest |
 | Decision noise, one decision, rms | 0.1 dB | 0.19 to 0.40 dB, an estimate | schematic, detnoise |
 
-At slow_hot the full sequence rejects the trial of code 12 at an S21 of 10.55 dB, where the model and the block benches put that code's edge about 0.3 dB lower. With the core before its current-density wiring the same run gave S21 of 10.56 dB and code 12. S21 at slow_hot lies within about 0.01 dB of that threshold, so the code there reads 0.80 dB low.
-
-The model's code sweep at each corner's fitted parameters (`make model-codes`) gives the code that the transistors give at typ, fast_cold and slow_cold, and code 12 at slow_hot. Its codes hold their 0.5 dB steps up to about 14 dB of gain at every corner.
+The model's code sweep at each corner's fitted parameters (`make model-codes`) gives the transistors' code at each corner's S21, and its codes hold their 0.5 dB steps up to about 14 dB of gain at every corner. In the full sequence on transistors the edge of code 12 at slow_hot lies about 0.15 dB above the model's. About 0.08 dB of it is the preamp, whose output settles with a time constant of about 9 ns at slow_hot, so it keeps 1.7% of the previous trial's output at the autozero and is still recovering from the step at mute low when the strobe comes. The model leaves the comparator's offset at 0 and has no preamp settling.
 
 ## Lumped passives
 
@@ -164,7 +162,7 @@ Not run:
 
 - The bias, mute, detector and comparator benches at the corner crossings since the gain cell, the detector bias and the core's wiring last changed.
 - A 20 GHz swing run long enough for the collector peaks to settle, at every corner.
-- The self-test at tones other than 5 GHz since the KLU solver and the synchroniser came in.
+- The self-test at tones other than 5 GHz since the KLU solver, the synchroniser and the selftest bench's xmu of 0.48 came in.
 - Mismatch beyond the 20 fixed seeds of the detector and comparator benches, and mismatch in the amplifier.
 - The noise figure on the schematic core. The noise bench simulates the extracted core, which the specification's stretch row does not ask for.
 - The controller's routed layout through the kit's KLayout DRC and LVS decks, and a simulation of its routed netlist.
