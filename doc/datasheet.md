@@ -105,9 +105,9 @@ The detectors measure the voltage at rfin, which is the incident wave times (1 +
 |---|---|---|---|
 | Quantization | 0.25 dB | 0.25 dB, the code read at the middle of its step | by design |
 | 20 log(1 + S11) at 5 GHz | 0.5 dB at the rppd corners | 0.00 (typ), 0.17 (slow_hot), -0.27 (fast_cold), 0.28 dB (slow_cold) | extracted core, selftest |
-| Detector-ratio error, systematic | 0.1 dB | -0.03 dB at typ, -0.02 dB at slow_hot | schematic, detector (nominal) |
+| Detector-ratio error, systematic | 0.1 dB | -0.03 dB at typ, -0.02 dB at slow_hot | schematic, detector bench without mismatch, run outside CI |
 | Detector-ratio error, worst of 20 seeds | 0.3 dB | 0.20 dB | schematic, detector |
-| Residual comparator offset, nominal | | 0.07 dB at typ, 0.12 dB at slow_hot | schematic, comparator (nominal) |
+| Residual comparator offset, nominal | | 0.07 dB at typ, 0.12 dB at slow_hot | schematic, comparator bench without mismatch, run outside CI |
 | Residual comparator offset, worst of 20 seeds | 0.3 dB | 0.49 dB | schematic, comparator |
 | Detector-ratio error plus comparator offset, 20 seeds | 0.6 dB | 0.69 dB (limit 1 dB) | schematic, detector and comparator |
 | Total at a corner, without mismatch | 0.9 dB | 0.12 (typ), 0.30 (slow_hot), 0.06 (fast_cold), 0.36 dB (slow_cold) | extracted core, selftest |
@@ -147,7 +147,7 @@ The ports are timed against the registers' mean clock arrival: rst_n and every o
 
 Open rows, each listed in signoff/pending with its best figure:
 
-- The largest HBT collector-to-emitter voltage at full swing is 1.504 to 1.516 V against the specification's 1.5 V, on Q2 of the first cell with the 20 GHz drive, and 1.506 V at fast process, 3.78 V and 85 C. The stack sum at full swing is 4.31 V, so even equal shares would leave each device at 1.46 V, and no shift of the DC shares that we tried leaves margin at every corner. The 3 ns runs read the peak before it settles.
+- The largest HBT collector-to-emitter voltage at full swing is 1.507 to 1.518 V against the specification's 1.5 V, on Q2 of the first cell with the 20 GHz drive, and 1.509 V at fast process, 3.78 V and 85 C. The stack sum at full swing is 4.31 V, so even equal shares would leave each device at 1.46 V, and no shift of the DC shares that we tried leaves margin at every corner. The 3 ns runs read the peak before it settles.
 - The decision noise of the self-test, an estimate from .noise, is 0.19 to 0.40 dB rms against the project's budget of 0.1 dB. It is the squarers' shot noise over the bandwidth that the 20 ns settling needs, at the tone that -35 dBm gives.
 
 Listed outside the rows:
@@ -164,6 +164,6 @@ Not run:
 - A 20 GHz swing run long enough for the collector peaks to settle, at every corner.
 - The self-test at tones other than 5 GHz since the KLU solver, the synchroniser and the selftest bench's xmu of 0.48 came in.
 - Mismatch beyond the 20 fixed seeds of the detector and comparator benches, and mismatch in the amplifier.
-- The noise figure on the schematic core. The noise bench simulates the extracted core, which the specification's stretch row does not ask for.
+- The noise figure on the schematic core, which the specification's stretch row names. The noise bench simulates the extracted core.
 - The controller's routed layout through the kit's KLayout DRC and LVS decks, and a simulation of its routed netlist.
 - The model against the transistors beyond S21 at 10 GHz, the 1 dB point at 20 GHz and the self-test code at each corner's own S21: its compression at 1, 10 and 40 GHz and its codes away from the corner's S21 are the model's alone.
