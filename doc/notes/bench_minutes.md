@@ -38,3 +38,13 @@ That estimate fell short: the last CI run took 163 CPU minutes. The changes to t
 ## Detector bench after the buffered detector
 
 The buffered detector has about 2.5 times the HBTs of the first cut, and its bench runs to 100 ns, so one run took about 3 CPU minutes and 20 samples at typ took 73 (detector bench, typ, schematic, gear at reltol 1e-4 on a 5 ps step). The bench then went to gear at the default reltol of 1e-3 on a 10 ps step, 20 points a period of the tone. The nominal ratio error at typ was 0.020 dB, against 0.018 dB on a 5 ps step at the same reltol and 0.028 dB before, and one run took 1.9 CPU minutes on the loaded machine. Trapezoidal runs of the same deck stalled in kobra_bias, and gear at reltol 1e-4 on a 10 ps step gave 0.085 dB, so the reltol matters more than the step there. With xmu of 0.4 the trapezoidal rule no longer stalls there, and the bench now runs it on a 12.5 ps step, as the note on the cost of the detector, whole and swing benches describes.
+
+## Model, flow and the selftest's xmu
+
+| Bench | Longest run | minutes |
+|---|---|---|
+| model | about 52 s of CPU at fast_cold (model bench alone, two runs at once) | 5 |
+| flow | 112 s of wall time with two threads (`make flow`) | 12 |
+| selftest | about 9.6 CPU minutes at slow_hot with xmu of 0.48 | 120 |
+
+The model bench runs at the four corners and again under its planted fault, about 6 CPU minutes in all, and the flow about 2.5. With them and the selftest's xmu of 0.48, which costs about a minute more a corner, a CI run took 146 CPU minutes and 1363 s of wall time on 8 cores (`.ci/run` on a clean clone).
