@@ -69,10 +69,10 @@ The figures below use the fitted files in model/fit, from the model bench's runs
 | model-codes, centre of the error band | -0.025 dB | -0.100 dB | +0.225 dB | -0.150 dB |
 | model-codes, worst error of the graded codes | -0.30 dB | -0.50 dB | +0.45 dB | -0.65 dB |
 | model-codes, worst error to 19.5 dB | -1.50 dB | -0.85 dB | -2.25 dB | -2.25 dB |
-| model code at the transistors' S21 at 5 GHz | 14 at 11.38 dB | 12 at 10.56 dB | 16 at 12.21 dB | 13 at 11.12 dB |
+| model code at the transistors' S21 at 5 GHz | 14 at 11.37 dB | 12 at 10.55 dB | 16 at 12.19 dB | 13 at 11.11 dB |
 | selftest bench code, transistors | 14 | 12 | 16 | 13 |
 
-The transistor codes and S21 come from the selftest bench in the CI run before the model was merged (extracted core). At each corner the model gives the transistors' code at the transistors' S21.
+The transistor codes and S21 come from the selftest bench in the last CI run (extracted core, with the bench's xmu of 0.48 and the core's current-density wiring). At each corner the model gives the transistors' code at the transistors' S21.
 
 The edges sit above 4 + 0.5 n dB by MATCH_5G_DB and about 0.06 dB more, because the self-test reads the voltage at rfin. The band is left where an error lies more than 0.25 dB and one 0.05 dB step from the centre of the errors up to 10 dB (bench/code_band.tcl on build/model/codes_CORNER.csv). At slow_hot and slow_cold, where MATCH_5G_DB is 0.18 and 0.29 dB, the first codes already lie beyond that band, so the tool reports the band left at 4 dB there, while every error up to 14 dB stays within 0.65 dB.
 
