@@ -56,16 +56,16 @@ The sequence is checked through done and sdo alone, mid-cycle, as a receiver wou
 
 ## Results
 
-The figures below use the fitted files in model/fit, from the model bench's runs on the extracted core.
+The figures below use the fitted files in model/fit, from the model bench's runs on the extracted core with its current-density wiring.
 
 | Run (Icarus, fitted parameters) | typ | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
 | logic bench, tb_model, sequences | 73 | 77 | 69 | 69 |
 | logic bench, tb_model, failures | 0 | 0 | 0 | 0 |
-| edge of code 1, S21 | 4.557 dB | 4.745 dB | 4.277 dB | 4.847 dB |
-| edge of code 10 | 9.058 dB | 9.246 dB | 8.781 dB | 9.351 dB |
-| edge of code 20 | 14.108 dB | 14.260 dB | 13.901 dB | 14.465 dB |
-| highest code reached, its edge | 28, 19.27 dB | 30, 19.83 dB | 26, 18.40 dB | 26, 18.84 dB |
+| edge of code 1, S21 | 4.554 dB | 4.742 dB | 4.275 dB | 4.844 dB |
+| edge of code 10 | 9.055 dB | 9.242 dB | 8.779 dB | 9.348 dB |
+| edge of code 20 | 14.105 dB | 14.257 dB | 13.898 dB | 14.462 dB |
+| highest code reached, its edge | 28, 19.26 dB | 30, 19.83 dB | 26, 18.39 dB | 26, 18.83 dB |
 | model-codes, centre of the error band | -0.025 dB | -0.100 dB | +0.225 dB | -0.150 dB |
 | model-codes, worst error of the graded codes | -0.30 dB | -0.50 dB | +0.45 dB | -0.65 dB |
 | model-codes, worst error to 19.5 dB | -1.50 dB | -0.85 dB | -2.25 dB | -2.25 dB |
