@@ -58,11 +58,11 @@ Other targets:
 | `make core` | draws kobra_core in Magic from layout/kobra_core.tcl, with the kit's npn13G2 PCells, into build/layout/ |
 | `make pex` | extracts the drawn core and prints its S-parameter figures at typ next to the schematic core's |
 | `make crossings` | sp, bias, mute, detector and comparator once at the corner crossings of bench/crossings.toml, outside CI |
-| `make model` | the model bench at the four corners, which fits the real-number model to the block runs, copies each corner's parameters into model/fit/, and writes the model's long records (compression at 1, 10, 20 and 40 GHz) into build/model/ |
+| `make model` | the model bench at the four corners, which fits the real-number model to the block runs, copies each corner's parameters into model/fit/, and writes the model's long records (compression at 1, 10, 20 and 40 GHz, and the code against S21) into build/model/ |
 | `make model-codes` | the code against S21 from 4 to 19.5 dB through the whole model at each corner, into build/model/ |
 | `make logic` | the logic bench: the controller with the self-test model at each corner's parameters, and the reset test |
 | `make flow` | the kit's stock OpenROAD flow for kobra_ctrl, into build/flow/ |
-| `make datasheet` | the datasheet's plots in doc/figures/, from the last `make signoff` run and the records of `make model` and `make model-codes` |
+| `make datasheet` | the datasheet's plots in doc/figures/, from the last `make signoff` run and the records of `make model` |
 
 `.ci/run` installs what Debian supplies, builds, runs `make test`, then `signoff run` on signoff/core.toml and signoff/kobra.toml and prints `signoff/pending`.
 

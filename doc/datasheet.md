@@ -79,7 +79,7 @@ The mismatch rows take 20 fixed seeds at typ. The model bench's 1 dB point is re
 
 ## Plots
 
-Plots are drawn by doc/figures.tcl (`make datasheet`) from the same CI run and from the records of `make model` and `make model-codes`.
+Plots are drawn by doc/figures.tcl (`make datasheet`) from the same CI run and from the records of `make model`.
 
 ![S21, S11 and S22 at the four corners, extracted core](figures/s_parameters.png)
 
