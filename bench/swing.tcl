@@ -89,13 +89,14 @@ puts [format "vce_dc_max_v = %.4f" [expr {max($max0, $max1, $max2)}]]
 # nanosecond, in which the Q0 base bias settles to the drive. The step limit
 # keeps 20 points a period at 20 GHz and 100 at 2 GHz. At 20 GHz the step
 # control takes about 0.8 ps, and neither the limit nor trtol may be raised
-# there: gear on 2.4 ps with xtrtol of 7 lowered vce_max by 4 mV. A run that
-# stalls is run again on a shorter limit: at 2 GHz with test_en high, 5 ps
-# stalled at the run's last time point, and 4 ps moved vce_max by 0.01 mV.
+# there: gear on 2.4 ps with xtrtol of 7 lowered vce_max by 4 mV. The 2 GHz runs
+# take 6 ps, because 5 ps stalled at typ and slow_hot with test_en high, and 6 ps
+# moved their peaks by 0.3 mV or less. A run that stalls is run again on a
+# shorter limit.
 set worst -1e9
 set stack_sum -1e9
 set stack_worst {}
-foreach {tone name stop limits} {20e9 20g 3n {2.5p 2.25p} 2e9 2g 4n {5p 4p}} {
+foreach {tone name stop limits} {20e9 20g 3n {2.5p 2.25p} 2e9 2g 4n {6p 5p 4p}} {
     foreach {state level} [list low 0 high {{vddl}}] {
         set drive "vrf src 0 dc 0 sin(0 [format %.6g [emf $in1db]] $tone)"
         run_on_limits swing_${name}_$state "KOBRA swing at 1 dB compression, [expr {$tone / 1e9}] GHz, test_en $state" $limits "[fixture $level $running_clock $drive]

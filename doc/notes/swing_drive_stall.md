@@ -12,4 +12,4 @@ The bench now runs at 2 GHz as well as at 20 GHz, both with test_en low and high
 
 ## Stall at a run's last time point
 
-After the core's DC path was drawn within the kit's current-density limits, the 2 GHz run with test_en high stopped with "Timestep too small" on its 5 ps limit, at its last time point (4 ns) at typ on QA1 of the input detector, and at 1 ns at slow_hot on the bias generator's QK3 (swing bench in CI, extracted core). Run by hand at typ, the same deck went through on 4 ps and on 6 ps and with its stop moved to 4.01 ns, and vce_max moved by 0.1 mV or less (1.4431 V). The stall is the step control's, not the circuit's. Every full-swing run now goes again on a shorter limit when it stalls (2.25 ps at 20 GHz and 4 ps at 2 GHz), through the same retry that the selftest bench uses, and the next CI run gave every corner a value.
+After the core's DC path was drawn within the kit's current-density limits, the 2 GHz run with test_en high stopped with "Timestep too small" on its 5 ps limit, at its last time point (4 ns) at typ on QA1 of the input detector, and at 1 ns at slow_hot on the bias generator's QK3 (swing bench in CI, extracted core). Run by hand at typ, the same deck went through on 4 ps and on 6 ps and with its stop moved to 4.01 ns, and vce_max moved by 0.1 mV or less (1.4431 V). The stall is the step control's, not the circuit's. Every full-swing run now goes again on a shorter limit when it stalls (2.25 ps at 20 GHz, 5 and 4 ps at 2 GHz), through the same retry that the selftest bench uses, and the next CI run gave every corner a value. That run still stalled on 5 ps at typ and slow_hot and spent a wasted 2 GHz run at each. The 2 GHz runs now start on 6 ps, 83 points a period. All ten 2 GHz runs of the CI run's decks went through on 6 ps, and each largest Vce moved by 0.3 mV or less (1.4430 against 1.4431 V at typ with test_en high, run by hand). The 20 GHz runs set vce_max, and they keep their 2.5 ps.
