@@ -87,7 +87,7 @@ puts [format "vce_dc_max_v = %.4f" [expr {max($max0, $max1, $max2)}]]
 # FULL SWING
 # The 2 GHz tone has the same drive as the 20 GHz one. Each run skips its first
 # nanosecond, in which the Q0 base bias settles to the drive. The step limit
-# keeps 20 points a period at 20 GHz and 100 at 2 GHz. At 20 GHz the step
+# keeps 20 points a period at 20 GHz and 83 at 2 GHz. At 20 GHz the step
 # control takes about 0.8 ps, and neither the limit nor trtol may be raised
 # there: gear on 2.4 ps with xtrtol of 7 lowered vce_max by 4 mV. The 2 GHz runs
 # take 6 ps, because 5 ps stalled at typ and slow_hot with test_en high, and 6 ps
