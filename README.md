@@ -35,7 +35,7 @@ The datasheet (doc/datasheet.md) gives every figure at the four corners, with it
 - The largest HBT Vce at full swing, 1.507 to 1.518 V against 1.5 V, on Q2 of the first cell with the 20 GHz drive, and 1.509 V at fast process, 3.78 V and 85 C.
 - The decision noise of the self-test, 0.19 to 0.40 dB rms against the project's 0.1 dB, an estimate from .noise.
 
-The last CI run took 146 CPU minutes and 23 minutes of wall time on 8 cores. Its longest bench is selftest, about 9 CPU minutes a corner, and the OpenROAD flow of the controller takes about 2.5 CPU minutes.
+The last CI run took 136 CPU minutes and 20 minutes of wall time on 8 cores. Its longest bench is selftest, about 9 CPU minutes a corner, and the OpenROAD flow of the controller takes about 2.5 CPU minutes.
 
 ## Running it
 

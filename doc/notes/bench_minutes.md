@@ -47,4 +47,4 @@ The buffered detector has about 2.5 times the HBTs of the first cut, and its ben
 | flow | 112 s of wall time with two threads (`make flow`) | 12 |
 | selftest | about 9.6 CPU minutes at slow_hot with xmu of 0.48 | 120 |
 
-The model bench runs at the four corners and again under its planted fault, about 6 CPU minutes in all, and the flow about 2.5. With them and the selftest's xmu of 0.48, which costs about a minute more a corner, a CI run took 146 CPU minutes and 1363 s of wall time on 8 cores (`.ci/run` on a clean clone).
+The model bench runs at the four corners and again under its planted fault, about 6 CPU minutes in all, and the flow about 2.5. With them and the selftest's xmu of 0.48, which costs about a minute more a corner, a CI run took 146 to 150 CPU minutes on 8 cores, two of its 2 GHz swing runs stalling and running again. With the 2 GHz runs on 6 ps the next took 136 CPU minutes and 1200 s of wall time (`.ci/run` on a clean clone).
