@@ -1,6 +1,6 @@
 # KOBRA datasheet
 
-KOBRA is a single-ended travelling-wave distributed amplifier in IHP SG13G2 for the receive path of an optical link, between the photodiode TIA and the sampler. Four Gm-boosted triple-cascode npn13G2 cells sit between two lumped 50 ohm synthetic lines and give 9 dB or more of gain to 70 GHz. A production self-test grades the amplifier's own gain from a 5 GHz tone at -35 dBm and shifts out a 5-bit code, because a production tester cannot reach millimetre-wave frequencies.
+KOBRA is a single-ended travelling-wave distributed amplifier in IHP SG13G2 for the receive path of an optical link, between the photodiode TIA and the sampler. Four Gm-boosted triple-cascode npn13G2 cells sit between two lumped 50 ohm synthetic lines and give 9 dB or more of gain at 10 GHz, with an upper -3 dB frequency, referred to that gain, of 70 GHz or more. A production self-test grades the amplifier's own gain from a 5 GHz tone at -35 dBm and shifts out a 5-bit code, because a production tester cannot reach millimetre-wave frequencies.
 
 The gain cells and their local wiring are drawn (kobra_core) and every amplifier figure below is simulated with that layout extracted. The bias generator, taps, detectors, DAC, comparator and the controller's SPICE view are schematics. The controller is SystemVerilog, co-simulated at transistor level through d_cosim, and routed by the kit's stock OpenROAD flow.
 
@@ -10,7 +10,7 @@ The gain cells and their local wiring are drawn (kobra_core) and every amplifier
 |---|---|---|---|
 | rfin | input | RF | 50 ohm input, DC at 0 V through the input termination |
 | rfout | output | RF | 50 ohm output, fed from vcc through the user's bias tee |
-| vcc | supply | 3.6 V | gain cells, bias generator, detectors |
+| vcc | supply | 3.6 V | gain cells, bias generator, detectors, and the return of the output back termination through Ct, so it must be held at AC ground at the pin (see Operating conditions) |
 | vddl | supply | 1.2 V | detector gain stages, DAC, comparator, controller |
 | gnd | ground | | common ground and substrate |
 | iref | input | vcc | 100 uA reference current, sourced into the pin |
@@ -28,6 +28,7 @@ The gain cells and their local wiring are drawn (kobra_core) and every amplifier
 | vddl | 1.14 to 1.26 V |
 | Temperature | -20 to 85 C |
 | Source and load | 50 ohm, with a bias tee from rfout to vcc |
+| vcc at the pin | held at AC ground, because the output back termination returns to it through Ct. The IP holds no decoupling of its own on vcc, and every figure here assumes an ideal source at the pin. |
 | Self-test tone | 5 GHz at -35 dBm at rfin, on for the whole sequence |
 
 The corners are typ (tt, 3.6 V, 1.2 V, 27 C), slow_hot (ss, 3.42 V, 1.14 V, 85 C, slow passives), fast_cold (ff, 3.78 V, 1.26 V, -20 C, fast passives) and slow_cold (ss, 3.42 V, 1.14 V, -20 C, slow passives).
@@ -39,7 +40,7 @@ Every figure comes from one run of `.ci/run` on a clean clone of this tree, whos
 | Figure | typ | slow_hot | fast_cold | slow_cold | Limit | Source, bench |
 |---|---|---|---|---|---|---|
 | S21 at 10 GHz (dB) | 11.28 | 10.34 | 12.22 | 10.94 | 9 or more | extracted core, sp |
-| Upper -3 dB frequency (GHz) | 98.1 | 70.1 | 127.5 | 86.3 | 70 or more (stretch 90) | extracted core, sp |
+| Upper -3 dB frequency, referred to S21 at 10 GHz (GHz) | 98.1 | 70.1 | 127.5 | 86.3 | 70 or more (stretch 90) | extracted core, sp |
 | Lower -3 dB frequency with the bench bias tees (GHz) | 0.10 | 0.12 | 0.10 | 0.10 | 1 or less | extracted core, sp |
 | Largest S11, 1 to 60 GHz (dB) | -15.9 | -13.4 | -18.7 | -14.1 | -8 or less | extracted core, sp |
 | Largest S22, 1 to 60 GHz (dB) | -15.6 | -17.1 | -13.9 | -17.1 | -8 or less | extracted core, sp |
@@ -51,7 +52,7 @@ Every figure comes from one run of `.ci/run` on a clean clone of this tree, whos
 | Gain of a 10 GHz tone at -25 dBm, whole circuit (dB) | 11.23 | 10.28 | 12.18 | 10.89 | 9 or more | extracted core, whole |
 | Supply power, test mode off (mW) | 118.8 | | | | 170 or less | extracted core, whole |
 | Largest sg13_lv terminal voltage through a test_en toggle (V) | 1.226 | 1.169 | 1.283 | 1.170 | 1.32 or less (project row) | extracted core, whole |
-| Largest sg13_lv terminal voltage while the supplies ramp (V) | 1.200 | 1.140 | 1.261 | 1.141 | 1.32 or less (project row) | extracted core, powerup |
+| Largest sg13_lv terminal voltage while the supplies ramp over 1 us, one after the other, in both orders (V) | 1.200 | 1.140 | 1.261 | 1.141 | 1.32 or less (project row) | extracted core, powerup |
 | Largest HBT Vce at full swing, 20 and 2 GHz (V) | 1.510 | 1.507 | 1.518 | 1.508 | 1.5 or less (open) | extracted core, swing |
 | Largest HBT Vce at full swing, fast process, 3.78 V, 85 C (V) | | | 1.509 | | 1.5 or less (open) | extracted core, swing |
 | Least DC Vce of Q0, Q1 and Q2 (V) | 1.143 | 1.044 | 1.197 | 1.048 | 1.0 or more (project row) | extracted core, swing |
@@ -157,6 +158,7 @@ Listed outside the rows:
 - The codes are graded to about 14 dB of gain. Above that they read low (R12 of the design review).
 - The lines, Le and Lbr are lumped models with a stated Q, not drawn.
 - rst_n has no reset synchroniser in the controller.
+- Supply ramps of 10 ns or less, with both supplies ramping together, take the input detector's thin-oxide devices above the power-up row's 1.32 V; the powerup bench runs only the ramps that its row names.
 
 Not run:
 
