@@ -10,7 +10,7 @@ The gain cells and their local wiring are drawn (kobra_core) and every amplifier
 |---|---|---|---|
 | rfin | input | RF | 50 ohm input, DC at 0 V through the input termination |
 | rfout | output | RF | 50 ohm output, fed from vcc through the user's bias tee |
-| vcc | supply | 3.6 V | gain cells, bias generator, detectors, and the return of the output back termination through Ct, so it must be held at AC ground at the pin (see Operating conditions) |
+| vcc | supply | 3.6 V | gain cells, bias generator, detectors, and the return of the output back termination through Ct (see Operating conditions) |
 | vddl | supply | 1.2 V | detector gain stages, DAC, comparator, controller |
 | gnd | ground | | common ground and substrate |
 | iref | input | vcc | 100 uA reference current, sourced into the pin |
